@@ -1,0 +1,136 @@
+# ============================================================================
+# netlist.py   plain SPICE netlists typed out from sizes.json
+# ============================================================================
+
+import argparse
+import json
+import math
+import sys
+from pathlib import Path
+
+# ----------------------------------------------------------------------------
+# Cell topologies
+# ----------------------------------------------------------------------------
+
+# Each instance names the sized device it takes from sizes.json. Resistors are
+# split into the segments that the layout draws, in series through inner nodes.
+TOPOLOGY = {
+    "gmc_transconductor": [
+        ("xm1", "input",   ["outn", "inp", "s1", "vss"]),
+        ("xm2", "input",   ["outp", "inn", "s2", "vss"]),
+        ("xm3", "tail",    ["s1", "vbn", "vss", "vss"]),
+        ("xm4", "tail",    ["s2", "vbn", "vss", "vss"]),
+        ("xm5", "load",    ["d1", "vcmfb", "vdd", "vdd"]),
+        ("xm6", "load",    ["d2", "vcmfb", "vdd", "vdd"]),
+        ("xm7", "cascode", ["outn", "vbp", "d1", "vdd"]),
+        ("xm8", "cascode", ["outp", "vbp", "d2", "vdd"]),
+        ("xr", "degeneration", ["s1", "s2", "vss"]),
+    ],
+}
+
+KIT_MOS = ("sky130_fd_pr__nfet_01v8", "sky130_fd_pr__pfet_01v8")
+KIT_RES = ("sky130_fd_pr__res_xhigh_po_1p41",)
+
+
+class SizesError(Exception):
+    pass
+
+
+# ----------------------------------------------------------------------------
+# Reading sizes
+# ----------------------------------------------------------------------------
+
+def load(path):
+    path = Path(path)
+    try:
+        return json.loads(path.read_text())
+    except FileNotFoundError:
+        raise SizesError(f"{path}: no such file") from None
+    except (json.JSONDecodeError, UnicodeDecodeError) as error:
+        raise SizesError(f"{path}: not readable as JSON ({error})") from None
+
+
+def _positive(table, key, where, whole=False):
+    value = table.get(key)
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value) or value <= 0:
+        raise SizesError(f"{where}: {key} must be a positive number, not {value!r}")
+    if whole and value != int(value):
+        raise SizesError(f"{where}: {key} must be a whole number, not {value!r}")
+    return value
+
+
+def device(sizes, cell, role):
+    where = f"{cell}.{role}"
+    table = sizes.get(cell, {}).get(role)
+    if not isinstance(table, dict):
+        raise SizesError(f"sizes.json has no {where}")
+    model = table.get("model")
+    if model in KIT_MOS:
+        return {"model": model, "w": _positive(table, "w", where), "l": _positive(table, "l", where),
+                "m": int(_positive(table, "m", where, whole=True))}
+    if model in KIT_RES:
+        return {"model": model, "w": _positive(table, "w", where), "l": _positive(table, "l", where),
+                "segments": int(_positive(table, "segments", where, whole=True))}
+    raise SizesError(f"{where}: model {model!r} is not a device this writer knows")
+
+
+# ----------------------------------------------------------------------------
+# Writing
+# ----------------------------------------------------------------------------
+
+def _number(value):
+    return f"{value:.6g}"
+
+
+def lines(sizes, cell):
+    if cell not in TOPOLOGY:
+        raise SizesError(f"no topology for cell {cell!r}")
+    ports = sizes.get(cell, {}).get("ports")
+    if not isinstance(ports, list) or not ports:
+        raise SizesError(f"sizes.json has no port list for {cell}")
+    body = []
+    for name, role, nodes in TOPOLOGY[cell]:
+        sized = device(sizes, cell, role)
+        if "segments" in sized:
+            count = sized["segments"]
+            ends = [nodes[0], *(f"{name}_{index}" for index in range(1, count)), nodes[1]]
+            for index in range(count):
+                body.append(f"{name}{index + 1} {ends[index]} {ends[index + 1]} {nodes[2]} {sized['model']} "
+                            f"l={_number(sized['l'])}")
+        else:
+            body.append(f"{name} {' '.join(nodes)} {sized['model']} w={_number(sized['w'])} "
+                        f"l={_number(sized['l'])} m={sized['m']}")
+    return [f".subckt {cell} {' '.join(ports)}", *body, f".ends {cell}"]
+
+
+def write(sizes_path, cell, out_path):
+    sizes = load(sizes_path)
+    text = "\n".join([
+        "* " + "=" * 76,
+        f"* {Path(out_path).name}   generated from sizes.json by akitune.netlist",
+        "* " + "=" * 76,
+        "",
+        *lines(sizes, cell),
+        "",
+    ])
+    Path(out_path).parent.mkdir(parents=True, exist_ok=True)
+    Path(out_path).write_text(text)
+    return text
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="akitune netlist")
+    parser.add_argument("sizes")
+    parser.add_argument("cell")
+    parser.add_argument("out")
+    args = parser.parse_args(argv)
+    try:
+        write(args.sizes, args.cell, args.out)
+    except SizesError as error:
+        print(f"netlist: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
