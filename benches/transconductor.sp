@@ -3,11 +3,12 @@
 * Outputs are held at the common mode by the testbench's own sources, so the
 * cell needs no CMFB here. The bias comes from ideal currents into kit diodes
 * sized like the devices they bias. bias_scale stands for the constant-gm
-* core, which draws more than its tt_27 current at the hot corners.
+* core, which draws more than its tt_27 current at the hot corners, and
+* vin_cm sets the input common mode apart from the output's.
 
 .include ../netlist/gmc_transconductor.spice
 
-.param vdd=1.8 vcm=1.10 ibias=6u bias_scale=1 swing=0.05
+.param vdd=1.8 vcm=1.10 vin_cm=1.10 ibias=6u bias_scale=1 swing=0.05
 
 * supplies
 vdd      vdd   0    {vdd}
@@ -25,8 +26,8 @@ xrc      vbp   vbp  vref  vref  sky130_fd_pr__pfet_01v8  w=16 l=8 m=1
 xdut inp inn outp outn vcmfb vbp vbn vdd 0 gmc_transconductor
 
 * inputs and held outputs
-vinp     inp   0    dc {vcm}         ac 0.5
-vinn     inn   0    dc {vcm}         ac -0.5
+vinp     inp   0    dc {vin_cm}      ac 0.5
+vinn     inn   0    dc {vin_cm}      ac -0.5
 voutp    outp  0    dc {vcm+swing}   ac 0
 voutn    outn  0    dc {vcm-swing}   ac 0
 
