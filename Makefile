@@ -10,7 +10,7 @@ CELLS  := gmc_transconductor
 NETLISTS := $(CELLS:%=netlist/%.spice)
 LAYOUTS  := $(CELLS:%=build/gds/%.gds)
 
-.PHONY: all netlist layout bench check-ring test signoff lock clean
+.PHONY: all netlist layout bench check-ring deps test signoff lock clean
 
 # ----------------------------------------------------------------------------
 # Main job
@@ -42,7 +42,11 @@ check-ring: layout
 # Tests and sign-off
 # ----------------------------------------------------------------------------
 
-test:
+# Only packages that the project imports
+deps:
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check pytest klayout
+
+test: deps
 	$(PYTHON) -m pytest -q tests
 	rm -rf build/gds $(NETLISTS)
 	$(MAKE) netlist layout check-ring

@@ -16,7 +16,7 @@ vref     vref  0    {vdd}
 
 * bias references
 irn      vref  vbn  {ibias*bias_scale}
-xrn      vbn   vbn  0     0     sky130_fd_pr__nfet_01v8  w=4  l=4 m=2
+xrn      vbn   vbn  0     0     sky130_fd_pr__nfet_01v8  w=6  l=4 m=2
 irp      vcmfb 0    {ibias*bias_scale}
 xrp      vcmfb vcmfb vref vref  sky130_fd_pr__pfet_01v8  w=12 l=2 m=2
 irc      vbp   0    {ibias*bias_scale}
