@@ -14,6 +14,7 @@ from pathlib import Path
 
 # Each instance names the sized device it takes from sizes.json. Resistors are
 # split into the segments that the layout draws, in series through inner nodes.
+# The node count tells a transistor (4) from a resistor (3).
 TOPOLOGY = {
     "gmc_transconductor": [
         ("xm1", "input",   ["outn", "inp", "s1", "vss"]),
@@ -43,11 +44,14 @@ class SizesError(Exception):
 def load(path):
     path = Path(path)
     try:
-        return json.loads(path.read_text())
+        sizes = json.loads(path.read_text())
     except FileNotFoundError:
         raise SizesError(f"{path}: no such file") from None
     except (json.JSONDecodeError, UnicodeDecodeError) as error:
         raise SizesError(f"{path}: not readable as JSON ({error})") from None
+    if not isinstance(sizes, dict) or not all(isinstance(value, dict) for key, value in sizes.items() if key in TOPOLOGY):
+        raise SizesError(f"{path}: not a table of cells")
+    return sizes
 
 
 def _positive(table, key, where, whole=False):
@@ -61,6 +65,8 @@ def _positive(table, key, where, whole=False):
 
 def device(sizes, cell, role):
     where = f"{cell}.{role}"
+    if not isinstance(sizes, dict) or not isinstance(sizes.get(cell, {}), dict):
+        raise SizesError(f"sizes.json has no table for {cell}")
     table = sizes.get(cell, {}).get(role)
     if not isinstance(table, dict):
         raise SizesError(f"sizes.json has no {where}")
@@ -85,12 +91,16 @@ def _number(value):
 def lines(sizes, cell):
     if cell not in TOPOLOGY:
         raise SizesError(f"no topology for cell {cell!r}")
+    if not isinstance(sizes, dict) or not isinstance(sizes.get(cell, {}), dict):
+        raise SizesError(f"sizes.json has no table for {cell}")
     ports = sizes.get(cell, {}).get("ports")
     if not isinstance(ports, list) or not ports:
         raise SizesError(f"sizes.json has no port list for {cell}")
     body = []
     for name, role, nodes in TOPOLOGY[cell]:
         sized = device(sizes, cell, role)
+        if ("segments" in sized) != (len(nodes) == 3):
+            raise SizesError(f"{cell}.{role}: model {sized['model']} does not fit the instance {name}")
         if "segments" in sized:
             count = sized["segments"]
             ends = [nodes[0], *(f"{name}_{index}" for index in range(1, count)), nodes[1]]

@@ -138,9 +138,6 @@ def test_main_missing_sizes(tmp_path, capsys):
     assert not out.exists()
 
 
-@pytest.mark.xfail(strict=True, raises=AttributeError,
-                   reason="device() and lines() call .get on whatever the JSON holds, so a "
-                          "sizes.json that is a list crashes main instead of returning 1")
 def test_main_sizes_not_an_object(tmp_path, capsys):
     path = tmp_path / "sizes.json"
     path.write_text("[]")
@@ -148,9 +145,6 @@ def test_main_sizes_not_an_object(tmp_path, capsys):
     assert capsys.readouterr().err
 
 
-@pytest.mark.xfail(strict=True, reason="device() accepts any kit model for any role, so a "
-                                       "resistor model on the input pair is written as a "
-                                       "resistor between outn and inp without an error")
 @pytest.mark.parametrize("role, model", [
     ("input",        {"model": "sky130_fd_pr__res_xhigh_po_1p41", "w": 1.41, "l": 4, "segments": 1}),
     ("degeneration", {"model": "sky130_fd_pr__nfet_01v8", "w": 8, "l": 4, "m": 1}),
