@@ -8,7 +8,7 @@
 
 .include ../netlist/gmc_transconductor.spice
 
-.param vdd=1.8 vcm=1.10 vin_cm=1.10 ibias=6u bias_scale=1 swing=0.05
+.param vdd=1.8 vcm=1.05 vin_cm=1.05 ibias=6u bias_scale=1 swing=0.05
 
 * supplies
 vdd      vdd   0    {vdd}

@@ -24,7 +24,7 @@ The ports are listed in the table below.
 | port       | use                                                    |
 |------------|--------------------------------------------------------|
 | inp, inn   | differential input, common mode 0.9 to 1.25 V          |
-| outp, outn | current outputs, held at 1.10 V by the CMFB loop       |
+| outp, outn | current outputs, held at 1.05 V by the CMFB loop       |
 | vcmfb      | load gate, from the CMFB amplifier                     |
 | vbp        | cascode gate, from the bias core                       |
 | vbn        | tail gate, from the bias core                          |
@@ -74,8 +74,10 @@ VDS = VGS. The floor of the common mode is VGS of the input device plus the tail
 ceiling is VDD less the load's VSD and the cascode's VDSAT. At tt_27 VGS is 0.72 V and the tail's
 VDSAT 0.12 V, and the cascode reference (a 16/8 diode at the branch current) leaves the load 0.23 V
 against its VDSAT of 0.12 V. These are BSIM4's figures from the operating point of `make bench`.
-The output common mode is set to 1.10 V, and the input common mode may lie between 0.9 and 1.25 V
-(rows `gm_input_cm` and `sat_margin_input_cm`). The tails are 6 um wide rather than 4 um because
+The output common mode is set to 1.05 V, and the input common mode may lie between 0.9 and 1.25 V
+(rows `gm_input_cm` and `sat_margin_input_cm`). At 1.10 V the cascode kept only 16 mV of margin
+at ff_125 with 1.62 V and 1.7 times the current, a crossing outside the specification's corners,
+and 1.05 V gives it 65 mV while no row at 1.8 V loses margin. The tails are 6 um wide rather than 4 um because
 at 4 um the tail's margin at ss_125 with a 0.9 V input was 49 mV. The narrowest case is ff_125, where the constant-gm
 core draws 1.7 times its tt_27 current as simulated and 2.6 times with the card's temperature
 coefficient of `res_xhigh_po`. Both are simulated as the row `sat_margin_hot`.
