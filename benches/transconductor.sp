@@ -18,7 +18,7 @@ vref     vref  0    {vdd}
 irn      vref  vbn  {ibias*bias_scale}
 xrn      vbn   vbn  0     0     sky130_fd_pr__nfet_01v8  w=6  l=4 m=2
 irp      vcmfb 0    {ibias*bias_scale}
-xrp      vcmfb vcmfb vref vref  sky130_fd_pr__pfet_01v8  w=12 l=2 m=2
+xrp      vcmfb vcmfb vref vref  sky130_fd_pr__pfet_01v8  w=6  l=2 m=4
 irc      vbp   0    {ibias*bias_scale}
 xrc      vbp   vbp  vref  vref  sky130_fd_pr__pfet_01v8  w=16 l=8 m=1
 

@@ -16,6 +16,10 @@ set load    [dict get $sizes load]
 set cascode [dict get $sizes cascode]
 set degen   [dict get $sizes degeneration]
 
+proc abba_of {device rail args} {
+    return [abba $rail [dict get $device m] {*}$args]
+}
+
 # ----------------------------------------------------------------------------
 # Degeneration resistor
 # ----------------------------------------------------------------------------
@@ -49,21 +53,21 @@ set resistors [resistor_row $x0 1.6 [dict get $degen l] $bars $top_nets vss 0.6]
 
 set strips [list p [expr {[dict get $resistors top] + 0.5}]]
 set tails [mos_row n $x0 [expr {[lindex $strips end] + 1.1}] \
-    [dict get $tail w] [dict get $tail l] [abba vss vss s1 s2 vss vbn vbn] {vss vbn} {vss s1 s2}]
+    [dict get $tail w] [dict get $tail l] [abba_of $tail vss vss s1 s2 vss vbn vbn] {vss vbn} {vss s1 s2}]
 
 lappend strips p [expr {[dict get $tails top] + 0.5}]
 set inputs [mos_row n $x0 [expr {[lindex $strips end] + 1.1}] \
-    [dict get $input w] [dict get $input l] [abba vss s1 outn outp s2 inp inn] {vss inp inn} {vss s1 s2 outn outp}]
+    [dict get $input w] [dict get $input l] [abba_of $input vss s1 outn outp s2 inp inn] {vss inp inn} {vss s1 s2 outn outp}]
 
 set nmos_top [expr {[dict get $inputs top] + 0.9}]
 set pmos_bottom [expr {$nmos_top + 2.4}]
 
 set loads [mos_row p $x0 [expr {$pmos_bottom + 1.0}] \
-    [dict get $load w] [dict get $load l] [abba vdd vdd d1 d2 vdd vcmfb vcmfb] {vdd vcmfb} {vdd d1 d2}]
+    [dict get $load w] [dict get $load l] [abba_of $load vdd vdd d1 d2 vdd vcmfb vcmfb] {vdd vcmfb} {vdd d1 d2}]
 
 lappend strips n [expr {[dict get $loads top] + 0.5}]
 set cascodes [mos_row p $x0 [expr {[lindex $strips end] + 1.1}] \
-    [dict get $cascode w] [dict get $cascode l] [abba vdd d1 outn outp d2 vbp vbp] {vdd vbp} {vdd d1 d2 outn outp}]
+    [dict get $cascode w] [dict get $cascode l] [abba_of $cascode vdd d1 outn outp d2 vbp vbp] {vdd vbp} {vdd d1 d2 outn outp}]
 
 set pmos_top [expr {[dict get $cascodes top] + 0.9}]
 

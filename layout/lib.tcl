@@ -95,13 +95,18 @@ proc draw_tracks {left right rails rail_left} {
 # Transistor rows
 # ----------------------------------------------------------------------------
 
-# One unit is {left right gate}. A common-centroid row A B B A has a dummy
-# at each end, and its right half is mirrored.
-proc abba {rail source_a drain_a drain_b source_b gate_a gate_b} {
-    return [list [list $rail $rail $rail] \
-                 [list $source_a $drain_a $gate_a] [list $source_b $drain_b $gate_b] \
-                 [list $drain_b $source_b $gate_b] [list $drain_a $source_a $gate_a] \
-                 [list $rail $rail $rail]]
+# One unit is {left right gate}. A common-centroid row repeats A B B A, one
+# group for each two copies of a device, with a dummy at each end. The second
+# half of every group is mirrored.
+proc abba {rail copies source_a drain_a drain_b source_b gate_a gate_b} {
+    if {$copies < 2 || $copies % 2} { error "a common-centroid row needs an even count of copies, not $copies" }
+    set units [list [list $rail $rail $rail]]
+    for {set group 0} {$group < $copies / 2} {incr group} {
+        lappend units [list $source_a $drain_a $gate_a] [list $source_b $drain_b $gate_b] \
+                      [list $drain_b $source_b $gate_b] [list $drain_a $source_a $gate_a]
+    }
+    lappend units [list $rail $rail $rail]
+    return $units
 }
 
 proc mos_row {type x0 bottom w l units gate_nets sd_nets} {

@@ -7,7 +7,11 @@ resistor Rs between the two sources, loaded by cascoded `pfet_01v8` current sour
 (`vcmfb`) are driven by the common-mode feedback amplifier, and the cascode gates (`vbp`) and tail
 gates (`vbn`) by the bias core. Both are later cells, so all three are ports. Every branch carries
 6 uA at tt_27, and the sizes below stand in `sizes.json`, which both the netlist writer and the
-Magic script read.
+Magic script read. The layout places each transistor pair in one common-centroid row (A B B A,
+repeated for four copies) with a dummy at each end, the resistor as two matched bars between two
+dummy bars, the NMOS devices and the resistor in a p-tap ring and the PMOS devices in an n-well
+ring. Tap strips cross each ring between rows to keep every device within the latch-up distance of
+a tap.
 
 The devices are listed in the table below, per side of the pair.
 
@@ -15,8 +19,8 @@ The devices are listed in the table below, per side of the pair.
 |---------|--------------------------------|--------|--------|--------|------------------------------|
 | input   | sky130_fd_pr__nfet_01v8        | 8      | 4      | 2      | pair, gate area 64 um2       |
 | tail    | sky130_fd_pr__nfet_01v8        | 6      | 4      | 2      | split tail current sink      |
-| load    | sky130_fd_pr__pfet_01v8        | 12     | 2      | 2      | current source, gate vcmfb   |
-| cascode | sky130_fd_pr__pfet_01v8        | 16     | 1      | 2      | load cascode, gate vbp       |
+| load    | sky130_fd_pr__pfet_01v8        | 6      | 2      | 4      | current source, gate vcmfb   |
+| cascode | sky130_fd_pr__pfet_01v8        | 8      | 1      | 4      | load cascode, gate vbp       |
 | Rs      | sky130_fd_pr__res_xhigh_po_1p41| 1.41   | 9.8    | 2 in series | degeneration, s1 to s2  |
 
 The ports are listed in the table below.
