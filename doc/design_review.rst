@@ -46,10 +46,10 @@ The findings of the first review are listed in the table below.
      - serious
      - Cascoded loads sized for the hot current, output common mode at 1.05 V, input range
        0.9 to 1.25 V, tails 6 um wide.
-     - Rows ``sat_margin`` (95 mV least, ss_m40), ``sat_margin_hot`` (79 mV at ff_125 with 2.6
+     - Rows ``sat_margin`` (98 mV least, ss_m40), ``sat_margin_hot`` (79 mV at ff_125 with 2.6
        times the current) and ``sat_margin_input_cm`` (74 mV). ``signoff sim`` at 1.62 V gave
-       65 mV at ff_125 with 1.7 times the current. At 1.62 V with 2.6 times the cascode leaves
-       saturation (-16 mV): ``akitune:crossing:ff_125_1v62_card``.
+       62 mV at ff_125 with 1.7 times the current. At 1.62 V with 2.6 times the cascode leaves
+       saturation (-19 mV): ``akitune:crossing:ff_125_1v62_card``.
    * - 4
      - Rows with samples were judged at tt only.
      - serious

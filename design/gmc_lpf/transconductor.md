@@ -78,18 +78,23 @@ VDS = VGS. The floor of the common mode is VGS of the input device plus the tail
 ceiling is VDD less the load's VSD and the cascode's VDSAT. At tt_27 VGS is 0.72 V and the tail's
 VDSAT 0.12 V, and the cascode reference (a 16/8 diode at the branch current) leaves the load 0.23 V
 against its VDSAT of 0.12 V. These are BSIM4's figures from the operating point of `make bench`.
-The output common mode is set to 1.05 V, and the input common mode may lie between 0.9 and 1.25 V
-(rows `gm_input_cm` and `sat_margin_input_cm`). At 1.10 V the cascode kept only 16 mV of margin
-at ff_125 with 1.62 V and 1.7 times the current, a crossing outside the specification's corners,
-and 1.05 V gives it 65 mV while no row at 1.8 V loses margin. The tails are 6 um wide rather than 4 um because
-at 4 um the tail's margin at ss_125 with a 0.9 V input was 49 mV. The narrowest case is ff_125, where the constant-gm
-core draws 1.7 times its tt_27 current as simulated and 2.6 times with the card's temperature
-coefficient of `res_xhigh_po`. Both are simulated as the row `sat_margin_hot`.
+The output common mode is set to 1.05 V, and the input common mode may lie between 0.9 and
+1.25 V (rows `gm_input_cm` and `sat_margin_input_cm`).
+
+The narrowest case is ff_125, where the constant-gm core draws 1.7 times its tt_27 current as
+simulated and 2.6 times with the card's temperature coefficient of `res_xhigh_po`. Both currents
+are simulated in the row `sat_margin_hot`. Two sizing steps came from runs. At an output common
+mode of 1.10 V, `signoff sim signoff/gmc_lpf.toml transconductor --at vdd=1.62` left the cascode
+16 mV of margin at ff_125 with 1.7 times the current, a crossing outside the specification's
+corners. At 1.05 V the same run gives 62 mV, and no row at 1.8 V loses margin. With tails 4 um
+wide, the tail's margin at ss_125 with a 0.9 V input was 49 mV in `signoff run`, so the tails are
+6 um wide.
 
 ## 5. Spread of Gm over corners
 
-At a fixed bench bias of 6 uA, gm/ID follows about 1 / T in moderate inversion, which bounds it
-between 16 x 300 / 398 = 12.1 /V at 125 C and 16 x 300 / 233 = 20.6 /V at -40 C. Rs moves by +-15 %
+At a fixed bench bias of 6 uA, gm/ID in weak inversion is 1 / (n kT/q) and falls as 1 / T, and in
+moderate inversion it moves less. Scaling by 1 / T therefore bounds it between
+16 x 300 / 398 = 12.1 /V at 125 C and 16 x 300 / 233 = 20.6 /V at -40 C. Rs moves by +-15 %
 with the resistor corner (2000 +- 300 ohm/sq), paired with slow and fast transistors. The hand
 extremes are
 
