@@ -254,12 +254,15 @@ def run(body, folder, corner, *, params=None, want=(), limits=Limits(), models=T
     check_points(body, {"vdd": corner.vdd, **params}, limits)
 
     # Deck and init file
+    # The last .param wins, so the corner's come after the deck's own defaults
     deck = [f"akitune bench at {corner.name}"]
     deck += model_lines(corner) if models else []
-    deck += [f".temp {corner.temp:g}", f".param vdd={corner.vdd:g}"]
+    deck += [f".temp {corner.temp:g}",
+             f".options itl1={limits.dc_iterations} itl2={limits.dc_iterations} "
+             f"itl4={limits.step_iterations}", body.strip()]
+    deck += [f".param vdd={corner.vdd:g}"]
     deck += [f".param {name}={value}" for name, value in params.items()]
-    deck += [f".options itl1={limits.dc_iterations} itl2={limits.dc_iterations} "
-             f"itl4={limits.step_iterations}", body.strip(), ".end"]
+    deck += [".end"]
     (folder / "deck.sp").write_text("\n".join(deck) + "\n")
     (folder / ".spiceinit").write_text("set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\n")
 

@@ -66,6 +66,14 @@ def test_print_and_measure(tmp_path):
     assert "set ngbehavior=hsa" in (tmp_path / ".spiceinit").read_text()
 
 
+def test_corner_supply_wins_over_deck_default(tmp_path):
+    body = ".param vdd=1.8\nv1 a 0 {vdd}\nr1 a 0 1k\n.control\nop\nprint v(a)\n.endc\n"
+    low = spice.run(body, tmp_path / "low", Corner("low", "tt", 1.62, 27), models=False)
+    high = spice.run(body, tmp_path / "high", Corner("high", "tt", 1.95, 27), models=False)
+    assert low.values["v(a)"] == pytest.approx(1.62)
+    assert high.values["v(a)"] == pytest.approx(1.95)
+
+
 def test_error_line_fails(tmp_path):
     with pytest.raises(SpiceError, match="unknown subckt.*deck.log"):
         bare((DECKS / "unknown_subckt.sp").read_text(), tmp_path)
