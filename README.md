@@ -2,9 +2,10 @@
 
 akitune sizes gm-C filters on SKY130 from square-law hand equations, plans the capacitor trim
 that covers their cutoff spread, and writes the netlists and Magic layouts of what it sized. Its
-first block is `gmc_lpf`, a 1.8 V, 1 MHz second-order Butterworth gm-C low-pass. Today the
-degenerated transconductor `gmc_transconductor` is sized by hand, netlisted, drawn and signed off
-as a cell. What is not built yet stands in `signoff/pending`.
+first block is `gmc_lpf`, a 1.8 V, 1 MHz second-order Butterworth gm-C low-pass. Today its
+degenerated transconductor `gmc_transconductor` is sized from a hand calculation, netlisted and
+drawn, and `signoff` judges its DRC, LVS, extraction and cell rows. What is not built yet stands in
+`signoff/pending`.
 
 ## 1. Commands
 
