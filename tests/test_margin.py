@@ -89,6 +89,16 @@ def test_reversed_device_magnitudes(reversed_device, expected, margin):
 
 
 @pytest.mark.parametrize("worst_first", [True, False])
+def test_names_cut_alike_are_kept_apart(worst_first):
+    # ngspice cuts names to 21 characters, so two devices can print alike
+    same = "m.xdut.x1.x23.msky130"
+    devices = [(same, 6e-6, 0.6, 0.2), (same, 6e-6, 0.25, 0.2)]
+    margin, name = smallest(table(devices if worst_first else devices[::-1]))
+    assert name == same
+    assert margin == pytest.approx(0.05, abs=1e-9)
+
+
+@pytest.mark.parametrize("worst_first", [True, False])
 def test_two_operating_points(worst_first):
     worse  = table([(dut(1), 6e-6, 0.30, 0.2), (dut(2), 6e-6, 0.5, 0.2)])
     better = table([(dut(1), 6e-6, 0.35, 0.2), (dut(2), 6e-6, 0.6, 0.2)])
