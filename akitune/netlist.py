@@ -54,6 +54,13 @@ def load(path):
     return sizes
 
 
+def _cell(sizes, cell):
+    table = sizes.get(cell, {}) if isinstance(sizes, dict) else None
+    if not isinstance(table, dict):
+        raise SizesError(f"sizes.json has no table for {cell}")
+    return table
+
+
 def _positive(table, key, where, whole=False):
     value = table.get(key)
     if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value) or value <= 0:
@@ -65,9 +72,7 @@ def _positive(table, key, where, whole=False):
 
 def device(sizes, cell, role):
     where = f"{cell}.{role}"
-    if not isinstance(sizes, dict) or not isinstance(sizes.get(cell, {}), dict):
-        raise SizesError(f"sizes.json has no table for {cell}")
-    table = sizes.get(cell, {}).get(role)
+    table = _cell(sizes, cell).get(role)
     if not isinstance(table, dict):
         raise SizesError(f"sizes.json has no {where}")
     model = table.get("model")
@@ -91,9 +96,7 @@ def _number(value):
 def lines(sizes, cell):
     if cell not in TOPOLOGY:
         raise SizesError(f"no topology for cell {cell!r}")
-    if not isinstance(sizes, dict) or not isinstance(sizes.get(cell, {}), dict):
-        raise SizesError(f"sizes.json has no table for {cell}")
-    ports = sizes.get(cell, {}).get("ports")
+    ports = _cell(sizes, cell).get("ports")
     if not isinstance(ports, list) or not ports:
         raise SizesError(f"sizes.json has no port list for {cell}")
     body = []
