@@ -10,13 +10,13 @@ CELLS  := gmc_transconductor
 NETLISTS := $(CELLS:%=netlist/%.spice)
 LAYOUTS  := $(CELLS:%=build/gds/%.gds)
 
-.PHONY: all netlist layout bench check-ring deps test signoff lock clean
+.PHONY: all netlist layout bench fit check-cards compare check-ring deps test signoff lock clean
 
 # ----------------------------------------------------------------------------
 # Main job
 # ----------------------------------------------------------------------------
 
-all: netlist layout bench
+all: netlist layout bench compare
 
 netlist: $(NETLISTS)
 
@@ -35,6 +35,16 @@ build/gds/%.gds: layout/%.tcl layout/lib.tcl $(SIZES)
 bench: netlist
 	$(PYTHON) -m akitune.cli bench transconductor --corner tt_27
 
+# Level 1 cards of the kit's transistors, rewritten only on request
+fit:
+	$(PYTHON) -m akitune.cli fit
+
+check-cards:
+	$(PYTHON) -m akitune.cli fit --check
+
+compare: netlist
+	$(PYTHON) -m akitune.cli compare
+
 check-ring: layout
 	$(PYTHON) -m akitune.guard_ring build/gds/gmc_transconductor.gds gmc_transconductor
 
@@ -49,7 +59,7 @@ deps:
 test: deps
 	$(PYTHON) -m pytest -q tests
 	rm -rf build/gds $(NETLISTS)
-	$(MAKE) netlist layout check-ring
+	$(MAKE) netlist layout check-ring check-cards compare
 	$(MAKE) signoff
 
 signoff:

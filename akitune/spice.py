@@ -7,6 +7,7 @@ import os
 import re
 import subprocess
 import tomllib
+from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -92,6 +93,18 @@ def corners(limits_path):
             raise SpiceError(f"{path}: corner {row.get('name', '?')} has a missing "
                              f"or wrong value ({error})") from error
     return found
+
+
+def kit(limits_path):
+    """The kit that a limits file names."""
+    path = Path(limits_path)
+    try:
+        table = tomllib.loads(path.read_text())
+    except (OSError, tomllib.TOMLDecodeError) as error:
+        raise SpiceError(f"cannot read the kit from {path}: {error}") from error
+    if not isinstance(table.get("kit"), str):
+        raise SpiceError(f"{path} names no kit")
+    return table["kit"]
 
 
 # ----------------------------------------------------------------------------
@@ -247,7 +260,7 @@ def _values(log, want, log_path):
     return values
 
 
-def run(body, folder, corner, *, params=None, want=(), limits=Limits(), models=True):
+def run(body, folder, corner, *, params=None, want=(), limits=Limits(), models=True, kit="sky130"):
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     params = dict(params or {})
@@ -256,7 +269,7 @@ def run(body, folder, corner, *, params=None, want=(), limits=Limits(), models=T
     # Deck and init file
     # The last .param wins, so the corner's come after the deck's own defaults
     deck = [f"akitune bench at {corner.name}"]
-    deck += model_lines(corner) if models else []
+    deck += model_lines(corner, kit=kit) if models else []
     deck += [f".temp {corner.temp:g}",
              f".options itl1={limits.dc_iterations} itl2={limits.dc_iterations} "
              f"itl4={limits.step_iterations}", body.strip()]
@@ -281,3 +294,9 @@ def run(body, folder, corner, *, params=None, want=(), limits=Limits(), models=T
 
     _check(done.stdout, done.returncode, log_path)
     return Result(_values(done.stdout, want, log_path), done.stdout)
+
+
+def run_all(function, tasks, jobs=None):
+    """function(task) for every task, on as many threads as cores; each must use its own folder."""
+    with ThreadPoolExecutor(max_workers=jobs or os.cpu_count() or 1) as pool:
+        return list(pool.map(function, tasks))

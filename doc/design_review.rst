@@ -33,8 +33,10 @@ The findings of the first review are listed in the table below.
      - ``make bench`` prints the hand Gm (17.96 uS) beside the simulated one (17.81 uS) at
        tt_27 and fails past 25 %, which ``tests/test_bench.py`` checks on both sides. The
        test also writes the hand calculation out. Row ``gm_cell`` holds 14 to 23 uS at all nine
-       corners. The run into a floating capacitor comes with the comparison step of the
-       next issue.
+       corners. ``akitune compare`` runs the drawn cell into a 10 pF floating capacitor at all
+       nine corners against the hand Gm from the fitted Level 1 cards (tt_27: hand 18.41 uS,
+       ngspice 17.80 uS, tolerance 10 %), and a swapped sense reads negative
+       (``tests/test_compare.py``).
    * - 2
      - Supply current at ff_125 near 257 uA against 200 uA.
      - serious
@@ -47,7 +49,10 @@ The findings of the first review are listed in the table below.
      - Cascoded loads sized for the hot current, output common mode at 1.05 V, input range
        0.9 to 1.25 V, tails 6 um wide.
      - Rows ``sat_margin`` (98 mV least, ss_m40), ``sat_margin_hot`` (79 mV at ff_125 with 2.6
-       times the current) and ``sat_margin_input_cm`` (74 mV). ``signoff sim`` at 1.62 V gave
+       times the current) and ``sat_margin_input_cm`` (74 mV). ``akitune compare`` puts the hand
+       input and output ranges of the pair (Elementary Structures of Analog IC Building
+       Blocks, section 4.3.2) beside the common modes at which ngspice first gives
+       VDS = VDSAT, at all nine corners, within 60 mV. ``signoff sim`` at 1.62 V gave
        62 mV at ff_125 with 1.7 times the current. At 1.62 V with 2.6 times the cascode leaves
        saturation (-19 mV): ``akitune:crossing:ff_125_1v62_card``.
    * - 4

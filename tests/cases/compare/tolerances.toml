@@ -1,0 +1,32 @@
+# ============================================================================
+# tolerances.toml   tolerances of akitune compare, set before its runs
+# ============================================================================
+# Each quantity takes one bound: relative (a fraction of the hand value) or
+# absolute (in the quantity's unit). A factor of 2 lands far outside each.
+
+[device_gm_nfet]
+relative = 0.20
+
+[device_gm_pfet]
+relative = 0.20
+
+[cs_gain]
+relative = 0.30
+
+[cascode_rout]
+relative = 0.50
+
+[pair_input_low]
+absolute = 0.060
+
+[pair_input_high]
+absolute = 0.060
+
+[pair_output_low]
+absolute = 0.060
+
+[pair_output_high]
+absolute = 0.060
+
+[cell_gm]
+relative = 0.10
