@@ -5,18 +5,26 @@
 PYTHON ?= python3
 MAGIC  := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 SIZES  := design/gmc_lpf/sizes.json
-CELLS  := gmc_transconductor
+CELLS  := gmc_transconductor gmc_bias gmc_vcm gmc_cmfb
+DRAWN  := gmc_transconductor gmc_bias gmc_vcm gmc_cmfb
 
 NETLISTS := $(CELLS:%=netlist/%.spice)
-LAYOUTS  := $(CELLS:%=build/gds/%.gds)
+LAYOUTS  := $(DRAWN:%=build/gds/%.gds)
 
-.PHONY: all netlist layout bench fit check-cards compare check-ring deps test signoff lock clean
+.PHONY: all size check-size netlist layout bench fit check-cards compare check-ring deps test signoff lock clean
 
 # ----------------------------------------------------------------------------
 # Main job
 # ----------------------------------------------------------------------------
 
-all: netlist layout bench compare
+all: size netlist layout bench compare
+
+# Sizes and the sizing report from the default specification
+size:
+	$(PYTHON) -m akitune.cli size
+
+check-size:
+	$(PYTHON) -m akitune.cli size --check
 
 netlist: $(NETLISTS)
 
@@ -46,7 +54,32 @@ compare: netlist
 	$(PYTHON) -m akitune.cli compare
 
 check-ring: layout
-	$(PYTHON) -m akitune.guard_ring build/gds/gmc_transconductor.gds gmc_transconductor
+	@for cell in $(DRAWN); do \
+	    $(PYTHON) -m akitune.guard_ring build/gds/$$cell.gds $$cell || exit 1; \
+	done
+
+# ----------------------------------------------------------------------------
+# Hdl21 back end
+# ----------------------------------------------------------------------------
+
+# Hdl21 runs in a venv of its own and is never imported by the package
+VENV_HDL21   := .venv-hdl21
+HDL21_PYTHON ?= $(VENV_HDL21)/bin/python
+HDL21_DIR    ?= build/hdl21
+
+.PHONY: venv-hdl21 netlist-hdl21
+
+venv-hdl21: $(VENV_HDL21)/.done
+
+$(VENV_HDL21)/.done:
+	$(PYTHON) -m venv --clear $(VENV_HDL21)
+	$(VENV_HDL21)/bin/python -m pip install --quiet --disable-pip-version-check hdl21==7.0.0 sky130-hdl21==7.0.0
+	touch $@
+
+netlist-hdl21: $(CELLS:%=$(HDL21_DIR)/%.spice)
+
+$(HDL21_DIR)/%.spice: $(SIZES) akitune/netlist.py akitune/hdl21_writer.py akitune/hdl21_backend.py
+	$(PYTHON) -m akitune.hdl21_backend --python $(HDL21_PYTHON) $(SIZES) $* $@
 
 # ----------------------------------------------------------------------------
 # Tests and sign-off
@@ -59,7 +92,7 @@ deps:
 test: deps
 	$(PYTHON) -m pytest -q tests
 	rm -rf build/gds $(NETLISTS)
-	$(MAKE) netlist layout check-ring check-cards compare
+	$(MAKE) check-size netlist layout check-ring check-cards compare
 	$(MAKE) signoff
 
 signoff:

@@ -6,7 +6,7 @@ import re
 from dataclasses import dataclass
 from pathlib import Path
 
-from . import margin, models, netlist, spice
+from . import margin, netlist, size, spice
 
 # A simulated figure this far from its hand value is a miss; a factor of 2
 # lands well outside.
@@ -33,14 +33,11 @@ class Line:
 # Hand figures
 # ----------------------------------------------------------------------------
 
-def transconductor_hand(sizes):
-    cell = sizes["gmc_transconductor"]
-    resistor = netlist.device(sizes, "gmc_transconductor", "degeneration")
-    rs = resistor["segments"] * models.xhigh_po_ohms(resistor["l"], resistor["w"])
-    current = cell["branch_current_a"]
-    gm = cell["gm_over_id"] * current
-    return {"gm_us": 1e6 * models.pair_gm(gm, rs, cell["body_ratio"] * gm),
-            "idd_ua": 1e6 * 2 * current}
+def transconductor_hand(sizes, cards):
+    """Gm and supply current of one cell on the testbench's ideal bias at tt_27."""
+    current = sizes["testbench"]["bias_current_a"]
+    gm = size.cell_gm_at(sizes, cards, size.TYPICAL, "typ", current, sizes["common_mode_v"])
+    return {"gm_us": 1e6 * gm, "idd_ua": 1e6 * 2 * current}
 
 
 HAND = {"transconductor": transconductor_hand}
@@ -68,8 +65,8 @@ def run(root, name, corner, folder):
     return result.values | {"sat_margin_mv": 1000 * worst}
 
 
-def compare(name, sizes, simulated):
-    hand = HAND[name](sizes)
+def compare(name, sizes, simulated, cards):
+    hand = HAND[name](sizes, cards)
     table = [Line("Gm", "uS", hand["gm_us"], simulated["gm_us"]),
              Line("supply current", "uA", hand["idd_ua"], simulated["idd_ua"]),
              Line("output resistance per node", "MOhm", 0.0, simulated["rout_mohm"]),

@@ -6,10 +6,14 @@ import argparse
 import sys
 from pathlib import Path
 
-from . import bench, compare, fit, netlist, spice
+from . import bench, compare, fit, netlist, report, size, spice
+from . import spec as specification
 
 LIMITS = Path("signoff") / "gmc_lpf.limits.toml"
 CARDS  = Path("design") / "cards" / "sky130_level1.spice"
+SPEC   = Path("specs") / "gmc_lpf.toml"
+SIZES  = Path("design") / "gmc_lpf" / "sizes.json"
+REPORT = Path("design") / "gmc_lpf" / "sizing.md"
 
 
 def _corners(root, names=None):
@@ -29,7 +33,7 @@ def _bench(args):
     sizes = netlist.load(root / "design" / "gmc_lpf" / "sizes.json")
     folder = root / "build" / "bench" / args.name / corner.name
     folder.mkdir(parents=True, exist_ok=True)
-    table = bench.compare(args.name, sizes, bench.run(root, args.name, corner, folder))
+    table = bench.compare(args.name, sizes, bench.run(root, args.name, corner, folder), fit.read_cards(root / CARDS))
     print(f"{args.name} at {corner.name}, schematic netlist, run in {folder.relative_to(root)}")
     print(bench.report(table))
     return 0 if all(line.met for line in table) else 1
@@ -57,6 +61,48 @@ def _fit(args):
     return 0
 
 
+def _core_runner(root, spec):
+    """Core current of a sizes table's bias cell at tt_27, one run folder a call."""
+    corner = next(one for one in spec.corners if one.name == size.TYPICAL)
+    count = iter(range(1, 1000))
+
+    def run(sizes):
+        folder = root / "build" / "size" / "core" / str(next(count))
+        cell = "\n".join(netlist.lines(sizes, "gmc_bias"))
+        body = cell + "\n" + bench.deck_body(root / "benches" / "bias.sp", [])
+        return 1e-6 * spice.run(body, folder, corner, want=("core_ua",)).values["core_ua"]
+    return run
+
+
+def _size(args):
+    root = Path(args.root)
+    spec = specification.load(root / args.spec, root)
+    cards = fit.read_cards(root / CARDS)
+    sizes, hand = size.size(spec, cards, _core_runner(root, spec))
+    size.check_netlistable(sizes)
+    if args.check:
+        rebuilt = root / "build" / "size" / SIZES.name
+        size.write(sizes, rebuilt)
+        found = size.differences(netlist.load(root / SIZES), sizes)
+        for line in found:
+            print(f"akitune size: {line}")
+        if found:
+            print(f"akitune size: {SIZES} differs from the rebuilt sizes beyond 0.1 %; run akitune size and commit it")
+            return 1
+        print(f"akitune size: {SIZES} agrees with the sizes rebuilt from {args.spec} within 0.1 %")
+        return 0
+    size.write(sizes, root / SIZES)
+    print(f"akitune size: wrote {SIZES}")
+    for cell in netlist.TOPOLOGY:
+        if cell in sizes:
+            netlist.write(root / SIZES, cell, root / "netlist" / f"{cell}.spice")
+    runs = report.simulate_all(root, spec, sizes, root / "build" / "size", jobs=args.jobs)
+    noise = report.noise_estimate(spec, sizes, cards, hand)
+    (root / REPORT).write_text(report.render(spec, sizes, hand, runs, noise, cards))
+    print(f"akitune size: wrote {REPORT} from {len(runs) * 3} ngspice runs")
+    return 0
+
+
 def _compare(args):
     root = Path(args.root)
     return compare.main(root, _corners(root, args.corners), root / CARDS, jobs=args.jobs)
@@ -76,15 +122,19 @@ def main(argv=None):
     run.add_argument("--corner", default="tt_27")
     fitted = commands.add_parser("fit", help="fit Level 1 cards to the kit's transistors at every corner")
     fitted.add_argument("--check", action="store_true", help="rebuild and compare with the committed cards")
+    sized = commands.add_parser("size", help="size every cell from the spec and write the sizing report")
+    sized.add_argument("--spec", default=str(SPEC))
+    sized.add_argument("--check", action="store_true", help="rebuild sizes.json and compare with the committed one")
     compared = commands.add_parser("compare", help="hand predictions beside ngspice, with tolerances")
     compared.add_argument("--corners", default=None, help="comma-separated corner names (default: all)")
     args = parser.parse_args(argv)
     try:
         if args.command == "netlist":
             return netlist.main([args.sizes, args.cell, args.out])
-        return {"bench": _bench, "fit": _fit, "compare": _compare}[args.command](args)
+        return {"bench": _bench, "fit": _fit, "size": _size, "compare": _compare}[args.command](args)
     except (spice.SpiceError, netlist.SizesError, bench.margin.MarginError, fit.FitError,
-            compare.CompareError, OSError) as error:
+            compare.CompareError, specification.SpecError, size.SizeError, report.ReportError,
+            OSError) as error:
         print(f"akitune {args.command}: {error}", file=sys.stderr)
         return 1
 

@@ -8,7 +8,7 @@ import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
-from . import bench, fit, models, netlist, spice
+from . import bench, fit, models, netlist, size, spice
 
 DECKS      = Path("benches") / "compare"
 TOLERANCES = Path("tests") / "cases" / "compare" / "tolerances.toml"
@@ -261,14 +261,15 @@ def _settle(function, start, where):
     raise CompareError(f"{where} did not settle in 100 steps")
 
 
-def pair_source(card, width, length, bias, vin):
-    """Source potential of a pair device at its bias, with its own body effect."""
-    return _settle(lambda source: vin - models.gate_source(card, width, length, bias, vsb=max(source, 0.0)),
-                   vin / 2, "source of the pair")
+pair_source = size.pair_source
 
 
-def pair_range_hand(sizes, cards, corner, bias, vcm, vdd):
-    """(input low, input high, output low, output high) of the transconductor by hand."""
+def pair_range_hand(sizes, cards, corner, bias, vcm, vdd, reference=None, reference_current=None):
+    """(input low, input high, output low, output high) of the transconductor by hand.
+
+    The cascode gate comes from a PMOS diode, by default the testbench's
+    cascode reference at the branch current.
+    """
     def sized(role):
         device = netlist.device(sizes, CELL, role)
         kind = "nfet_01v8" if device["model"].endswith("nfet_01v8") else "pfet_01v8"
@@ -276,7 +277,8 @@ def pair_range_hand(sizes, cards, corner, bias, vcm, vdd):
 
     (pair, pair_w, pair_l), (tail, tail_w, tail_l) = sized("input"), sized("tail")
     (cascode, cascode_w, cascode_l) = sized("cascode")
-    reference = sizes["testbench"]["cascode_reference"]
+    reference = reference or sizes["testbench"]["cascode_reference"]
+    reference_current = reference_current or bias * sizes["testbench"]["cascode_reference_share"]
     reference_card = _card(cards, "pfet_01v8", corner, reference["l"])
 
     def vgs_at(vin):
@@ -292,7 +294,8 @@ def pair_range_hand(sizes, cards, corner, bias, vcm, vdd):
 
     output_low = vcm - models.threshold(pair, vgs_at(vcm))
 
-    gate = vdd - models.gate_source(reference_card, reference["w"] * reference["m"], reference["l"], bias)
+    gate = vdd - models.gate_source(reference_card, reference["w"] * reference["m"], reference["l"],
+                                    reference_current)
     cascode_source = _settle(
         lambda node: gate + models.gate_source(cascode, cascode_w, cascode_l, bias, vsb=max(vdd - node, 0.0)),
         gate + cascode.vth, "cascode source")
@@ -333,22 +336,22 @@ def cell_gm(root, cards, corner, folder):
     params = deck_params(path)
     vcm, bias = _param(params, "vcm", path), _param(params, "ibias", path)
     sizes = netlist.load(Path(root) / SIZES)
-    pair = netlist.device(sizes, CELL, "input")
-    card = _card(cards, "nfet_01v8", corner, pair["l"])
-    width = pair["w"] * pair["m"]
-    source = pair_source(card, width, pair["l"], bias, vcm)
-    gm = models.gm_from_current(card, width, pair["l"], bias, vcm - source)
-    resistor = netlist.device(sizes, CELL, "degeneration")
-    rs = resistor["segments"] * models.xhigh_po_at(resistor["l"], resistor["w"], corner.res)
-    predicted = models.pair_gm(gm, rs, models.gmb(card, gm, source))
+    predicted = size.cell_gm_at(sizes, cards, corner.name, corner.res, bias, vcm)
     result = run_deck(root, "cell_gm", corner, folder, want=("cell_gm_us",))
     return [("cell_gm", "uS", 1e6 * predicted, result.values["cell_gm_us"])]
 
 
+def core_current(root, cards, corner, folder):
+    sizes = netlist.load(Path(root) / SIZES)
+    predicted = size.core_current_at(sizes, cards, corner)
+    result = run_deck(root, "core_current", corner, folder, want=("core_ua",))
+    return [("core_current", "uA", 1e6 * predicted, result.values["core_ua"])]
+
+
 CIRCUITS = {"device_gm": device_gm, "cs_gain": cs_gain, "cascode_rout": cascode_rout,
-            "pair_range": pair_range, "cell_gm": cell_gm}
+            "pair_range": pair_range, "cell_gm": cell_gm, "core_current": core_current}
 QUANTITIES = ("device_gm_nfet", "device_gm_pfet", "cs_gain", "cascode_rout", "pair_input_low",
-              "pair_input_high", "pair_output_low", "pair_output_high", "cell_gm")
+              "pair_input_high", "pair_output_low", "pair_output_high", "cell_gm", "core_current")
 
 
 # ----------------------------------------------------------------------------

@@ -11,12 +11,13 @@ import klayout.db as db
 HEADER = "guard ring missing or open around the NMOS devices"
 
 # SKY130 GDS layers
-DIFF  = (65, 20)
-TAP   = (65, 44)
-POLY  = (66, 20)
-LICON = (66, 44)
-NWELL = (64, 20)
-PSDM  = (94, 20)
+DIFF     = (65, 20)
+TAP      = (65, 44)
+POLY     = (66, 20)
+POLY_RES = (66, 13)
+LICON    = (66, 44)
+NWELL    = (64, 20)
+PSDM     = (94, 20)
 
 
 class GuardRingError(Exception):
@@ -68,16 +69,20 @@ def _evaluate(gds_path, cell):
     layout, top = _load(gds_path, cell)
     layers = {name: _region(layout, top, layer) for name, layer in (
         ("diff", DIFF), ("tap", TAP), ("poly", POLY),
-        ("licon", LICON), ("nwell", NWELL), ("psdm", PSDM))}
+        ("poly_res", POLY_RES), ("licon", LICON), ("nwell", NWELL),
+        ("psdm", PSDM))}
 
     gates = ((layers["diff"] & layers["poly"])
              - layers["nwell"] - layers["psdm"]).merged()
+    # The poly resistor ID marks the body of every poly resistor type. Magic
+    # extends it 0.08 um into each head, which stays in the same compartment.
+    resistors = (layers["poly"] & layers["poly_res"]).merged()
     ring = ((layers["tap"] & layers["psdm"]) - layers["nwell"]).merged()
     holes = _holes(ring)
 
     problems = []
-    if gates.is_empty():
-        problems.append(f"no NMOS gate found in cell {cell}")
+    if gates.is_empty() and resistors.is_empty():
+        problems.append(f"no NMOS gate or resistor body found in cell {cell}")
     if ring.is_empty():
         problems.append("no p-tap ring found (tap and psdm outside nwell)")
     else:
@@ -86,13 +91,19 @@ def _evaluate(gds_path, cell):
         if holes.is_empty():
             problems.append("p-tap ring is open, it encloses no area")
 
-    # gates outside an open or missing ring are already covered above
-    outside = gates.not_inside(holes).count()
-    if outside and not holes.is_empty():
-        problems.append(f"{outside} of {gates.count()} NMOS gates lie "
-                        "outside the p-tap ring")
+    # devices outside an open or missing ring are already covered above
+    if not holes.is_empty():
+        outside = gates.not_inside(holes).count()
+        if outside:
+            problems.append(f"{outside} of {gates.count()} NMOS gates lie "
+                            "outside the p-tap ring")
+        outside = resistors.not_inside(holes).count()
+        if outside:
+            problems.append(f"{outside} of {resistors.count()} resistor "
+                            "bodies lie outside the p-tap ring")
 
-    return gates.count(), [HEADER] + problems if problems else []
+    counts = (gates.count(), resistors.count())
+    return counts, [HEADER] + problems if problems else []
 
 
 def check(gds_path, cell):
@@ -111,13 +122,14 @@ def check(gds_path, cell):
 def main(argv=None):
     parser = argparse.ArgumentParser(
         prog="python3 -m akitune.guard_ring",
-        description="Check the substrate guard ring around NMOS devices.")
+        description="Check the substrate guard ring around NMOS gates "
+                    "and resistor bodies.")
     parser.add_argument("gds", help="GDS file")
     parser.add_argument("cell", help="top cell name")
     args = parser.parse_args(argv)
 
     try:
-        count, problems = _evaluate(args.gds, args.cell)
+        (gates, resistors), problems = _evaluate(args.gds, args.cell)
     except GuardRingError as error:
         print(f"guard ring check failed: {error}")
         return 2
@@ -125,7 +137,8 @@ def main(argv=None):
     if problems:
         print("\n".join(problems))
         return 1
-    print(f"guard ring closed around {count} NMOS gates")
+    print(f"guard ring closed around {gates} NMOS gates "
+          f"and {resistors} resistor bodies")
     return 0
 
 

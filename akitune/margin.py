@@ -71,9 +71,12 @@ def smallest(text, prefix="m.xdut."):
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="akitune margin")
     parser.add_argument("log", help="ngspice log holding 'show m : id vds vdsat' tables")
+    parser.add_argument("--prefix", action="append",
+                        help="instance path of the devices to judge, repeatable (default m.xdut.)")
     args = parser.parse_args(argv)
     try:
-        margin, name = smallest(Path(args.log).read_text())
+        text = Path(args.log).read_text()
+        margin, name = min(smallest(text, prefix) for prefix in args.prefix or ["m.xdut."])
     except (OSError, MarginError) as error:
         print(f"margin: {error}", file=sys.stderr)
         return 1

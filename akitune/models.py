@@ -203,3 +203,18 @@ def xhigh_po_at(length_um, width_um, res_corner):
 
 SHEET_OHMS = {"typ": 2000.0, "low": 1700.0, "high": 2300.0}
 HEAD_SCALE = {"typ": 1.0, "low": 0.875, "high": 1.125}
+
+
+def card_factor(temp_c, res_corner="typ", reference_c=27.0):
+    """R(T) / R(reference) of the res_xhigh_po body with the model card's coefficients.
+
+    The card states tc1 = -1.47e-3 - 5e-7 rs and tc2 = 2.7e-6 about 25 C,
+    which ngspice does not apply to the body's behavioural resistance.
+    """
+    sheet = SHEET_OHMS[res_corner]
+    tc1, tc2 = -1.47e-3 - 5e-7 * sheet, 2.7e-6
+
+    def ratio(temp):
+        return 1 + tc1 * (temp - 25.0) + tc2 * (temp - 25.0) ** 2
+
+    return ratio(temp_c) / ratio(reference_c)

@@ -27,10 +27,43 @@ TOPOLOGY = {
         ("xm8", "cascode", ["outp", "vbp", "d2", "vdd"]),
         ("xr", "degeneration", ["s1", "s2", "vss"]),
     ],
+    "gmc_bias": [
+        ("xm1", "core_diode",     ["vbn", "vbn", "vss", "vss"]),
+        ("xm2", "core_source",    ["pd", "vbn", "rs", "vss"]),
+        ("xm3", "core_mirror",    ["pd", "pd", "vdd", "vdd"]),
+        ("xm4", "core_mirror",    ["vbn", "pd", "vdd", "vdd"]),
+        ("xr", "core_resistor",   ["rs", "vss", "vss"]),
+        ("xm5", "startup",        ["pd", "su", "vss", "vss"]),
+        ("xm6", "startup_pullup", ["su", "vss", "pu", "vdd"]),
+        ("xm10", "startup_pullup", ["pu", "vss", "vdd", "vdd"]),
+        ("xm7", "startup_sense",  ["su", "vbn", "vss", "vss"]),
+        ("xm8", "cascode_sink",   ["vbp", "vbn", "vss", "vss"]),
+        ("xm9", "cascode_diode",  ["vbp", "vbp", "vdd", "vdd"]),
+    ],
+    "gmc_vcm": [
+        ("xrt", "divider_top",    ["vdd", "vcm", "vss"]),
+        ("xrb", "divider_bottom", ["vcm", "vss", "vss"]),
+    ],
+    "gmc_cmfb": [
+        ("xm1", "sense",           ["da", "outp", "sa1", "vss"]),
+        ("xm2", "sense",           ["vcmfb", "vcm", "sa2", "vss"]),
+        ("xm3", "sense",           ["da", "outn", "sb1", "vss"]),
+        ("xm4", "sense",           ["vcmfb", "vcm", "sb2", "vss"]),
+        ("xm5", "tail",            ["sa1", "vbn", "vss", "vss"]),
+        ("xm6", "tail",            ["sa2", "vbn", "vss", "vss"]),
+        ("xm7", "tail",            ["sb1", "vbn", "vss", "vss"]),
+        ("xm8", "tail",            ["sb2", "vbn", "vss", "vss"]),
+        ("xra", "degeneration",    ["sa1", "sa2", "vss"]),
+        ("xrb", "degeneration",    ["sb1", "sb2", "vss"]),
+        ("xm9", "replica_load",    ["fb", "vcmfb", "vdd", "vdd"]),
+        ("xm10", "replica_cascode", ["vcmfb", "vbp", "fb", "vdd"]),
+        ("xm11", "replica_load",   ["fa", "da", "vdd", "vdd"]),
+        ("xm12", "replica_cascode", ["da", "vbp", "fa", "vdd"]),
+    ],
 }
 
 KIT_MOS = ("sky130_fd_pr__nfet_01v8", "sky130_fd_pr__pfet_01v8")
-KIT_RES = ("sky130_fd_pr__res_xhigh_po_1p41",)
+KIT_RES = ("sky130_fd_pr__res_xhigh_po_1p41", "sky130_fd_pr__res_xhigh_po_0p69")
 
 
 class SizesError(Exception):

@@ -111,7 +111,13 @@ def kit(limits_path):
 # Model library
 # ----------------------------------------------------------------------------
 
-def model_lines(corner, pdk_root=None, kit="sky130"):
+def model_lines(corner, pdk_root=None, kit="sky130", res_scale=1.0, folder=None):
+    """Include lines of the kit's models at a corner.
+
+    res_scale multiplies the sheet resistance of res_xhigh_po, through a copy
+    of the kit's parameter file written into folder, because a .param after
+    the kit's includes does not reach the resistor.
+    """
     if kit != "sky130":
         raise SpiceError(f"kit {kit!r} is not supported, only sky130")
     root = pdk_root or os.environ.get("PDK_ROOT")
@@ -147,9 +153,30 @@ def model_lines(corner, pdk_root=None, kit="sky130"):
             target = library.parent / name
             if not target.is_file():
                 raise SpiceError(f"corner {corner.name} needs {target}, which the kit lacks")
+            if res_scale != 1.0 and "parameters_res_" in target.name:
+                target = scaled_resistor_parameters(target, res_scale, folder)
             line = f'.include "{target}"'
         lines.append(line)
     return lines
+
+
+XHIGH_PO_SHEET = re.compile(r"^(\.param\s+sw_sky130_fd_pr__res_xhigh_po_rs\s*=\s*)\{([^{}]+)\}", re.M)
+
+
+def scaled_resistor_parameters(source, scale, folder):
+    """A copy of the kit's resistor parameter file with res_xhigh_po's sheet scaled."""
+    if folder is None:
+        raise SpiceError("a scaled resistor needs a run folder for its parameter file")
+    if not (isinstance(scale, (int, float)) and 0 < scale < 10):
+        raise SpiceError(f"resistor scale {scale!r} is out of range")
+    text = Path(source).read_text()
+    found = XHIGH_PO_SHEET.findall(text)
+    if len(found) != 1:
+        raise SpiceError(f"{source} has {len(found)} res_xhigh_po sheet lines, not one")
+    target = Path(folder) / f"scaled_{Path(source).name}"
+    target.parent.mkdir(parents=True, exist_ok=True)
+    target.write_text(XHIGH_PO_SHEET.sub(lambda match: f"{match[1]}{{({match[2]})*{scale:.6g}}}", text))
+    return target.resolve()
 
 
 # ----------------------------------------------------------------------------
@@ -260,7 +287,8 @@ def _values(log, want, log_path):
     return values
 
 
-def run(body, folder, corner, *, params=None, want=(), limits=Limits(), models=True, kit="sky130"):
+def run(body, folder, corner, *, params=None, want=(), limits=Limits(), models=True, kit="sky130",
+        res_scale=1.0, check_models=False):
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     params = dict(params or {})
@@ -269,7 +297,7 @@ def run(body, folder, corner, *, params=None, want=(), limits=Limits(), models=T
     # Deck and init file
     # The last .param wins, so the corner's come after the deck's own defaults
     deck = [f"akitune bench at {corner.name}"]
-    deck += model_lines(corner, kit=kit) if models else []
+    deck += model_lines(corner, kit=kit, res_scale=res_scale, folder=folder) if models else []
     deck += [f".temp {corner.temp:g}",
              f".options itl1={limits.dc_iterations} itl2={limits.dc_iterations} "
              f"itl4={limits.step_iterations}", body.strip()]
@@ -277,7 +305,10 @@ def run(body, folder, corner, *, params=None, want=(), limits=Limits(), models=T
     deck += [f".param {name}={value}" for name, value in params.items()]
     deck += [".end"]
     (folder / "deck.sp").write_text("\n".join(deck) + "\n")
-    (folder / ".spiceinit").write_text("set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\n")
+    # The kit's init file skips the model parameter check for speed;
+    # check_models keeps it, so a geometry outside a bin's valid range fails.
+    init = ["set num_threads=1", "set ngbehavior=hsa"] + ([] if check_models else ["set ng_nomodcheck"])
+    (folder / ".spiceinit").write_text("\n".join(init) + "\n")
 
     # Simulation
     env = {**os.environ, "SPICE_USERINIT_DIR": str(folder.resolve()), "OMP_NUM_THREADS": "1"}

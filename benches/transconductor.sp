@@ -2,13 +2,14 @@
 * ============================================================================
 * Outputs are held at the common mode by the testbench's own sources, so the
 * cell needs no CMFB here. The bias comes from ideal currents into kit diodes
-* sized like the devices they bias. bias_scale stands for the constant-gm
+* sized like the devices they bias, and the cascode reference copies the bias
+* cell's diode at its share of the current. bias_scale stands for the constant-gm
 * core, which draws more than its tt_27 current at the hot corners, and
 * vin_cm sets the input common mode apart from the output's.
 
 .include ../netlist/gmc_transconductor.spice
 
-.param vdd=1.8 vcm=1.05 vin_cm=1.05 ibias=6u bias_scale=1 swing=0.05
+.param vdd=1.8 vcm=1.1 vin_cm=1.1 ibias=5.4u bias_scale=1 swing=0.05
 
 * supplies
 vdd      vdd   0    {vdd}
@@ -16,11 +17,11 @@ vref     vref  0    {vdd}
 
 * bias references
 irn      vref  vbn  {ibias*bias_scale}
-xrn      vbn   vbn  0     0     sky130_fd_pr__nfet_01v8  w=6  l=4 m=2
+xrn      vbn   vbn  0     0     sky130_fd_pr__nfet_01v8  w=3  l=2 m=4
 irp      vcmfb 0    {ibias*bias_scale}
 xrp      vcmfb vcmfb vref vref  sky130_fd_pr__pfet_01v8  w=6  l=2 m=4
-irc      vbp   0    {ibias*bias_scale}
-xrc      vbp   vbp  vref  vref  sky130_fd_pr__pfet_01v8  w=16 l=8 m=1
+irc      vbp   0    {ibias*bias_scale/2}
+xrc      vbp   vbp  vref  vref  sky130_fd_pr__pfet_01v8  w=10 l=8 m=1
 
 * cell under test
 xdut inp inn outp outn vcmfb vbp vbn vdd 0 gmc_transconductor

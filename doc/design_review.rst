@@ -5,12 +5,13 @@ gmc_lpf design review table
 1. Scope
 ========
 
-The table below carries every finding of the first design review of the plan and every case
-of the second review (cases from reading the plan and the specification). Each row gives the
-failing case, its severity, the fix or the reason for none, and the test, row or run that covers
-it. A cover that belongs to a part not built yet names that part, and the row stands in
-``signoff/pending`` under the key given. Figures come from ``signoff run signoff/gmc_lpf.toml``
-on the extracted netlist unless the row names another run.
+The tables below carry every finding of the reviews of the plan: the first review, the second
+review (cases from reading the plan and the specification), the review of the changed plan and
+its probes, and the review of the cell plan for the bias, reference and common-mode feedback
+cells. Each row gives the failing case, its severity, the fix or the reason for none, and the
+test, row or run that covers it. A cover that belongs to a part not built yet names that part,
+and the row stands in ``signoff/pending`` under the key given. Figures come from ``signoff run
+signoff/gmc_lpf.toml`` on the extracted netlist unless the row names another run.
 
 2. First review
 ===============
@@ -109,8 +110,9 @@ The findings of the first review are listed in the table below.
 3. Second review
 ================
 
-The cases of the second review are listed in the table below. Each was read against the cell
-as built, and the shortest run that bears on it is named.
+The cases of the second review are listed in the table below, numbered as in the plan's review
+(findings 12 to 15). Each was read against the cell as built, and the shortest run that bears on
+it is named.
 
 .. list-table::
    :header-rows: 1
@@ -121,31 +123,203 @@ as built, and the shortest run that bears on it is named.
      - Severity
      - Fix, or reason for none
      - Cover
-   * - 1
+   * - 12
      - The output is C2 itself, and an ADC of about 1 pF a side raises Q to 0.80.
      - serious
      - Not built yet. The ac and tran benches must load each output with a stated ADC range a
        side, take its middle value out of C2's fixed part, and meet Q and cutoff at both ends,
        or the block gets a buffer.
      - ``akitune:case:adc_load``.
-   * - 2
+   * - 13
      - With the card's coefficient the hot current is 2.6 times tt, and the window closes.
      - serious
      - The cell is sized for it at 1.8 V.
      - Row ``sat_margin_hot`` at ff_125 with 1.7 and 2.6 times the bias current (79 mV least).
        The block's op, ac and tran at ff_125 with res_xhigh_po scaled by 0.80:
        ``akitune:case:card_current_filter``.
-   * - 3
+   * - 14
      - No cell supplies Vcm, and a 0.9 V input would starve the tails.
      - serious
-     - For this sizing VGS is 0.72 V, not 0.83 to 0.86 V, so a 0.9 V input keeps the tails in
-       saturation (74 mV at ss_m40). The input range 0.9 to 1.25 V is held by rows. The Vcm
-       source, a pin or a drawn cell, comes with the top block.
-     - Rows ``gm_input_cm`` and ``sat_margin_input_cm``. ``akitune:case:vcm_source``.
-   * - 4
+     - The drawn reference ``gmc_vcm`` (an 8/13 divider) gives vcm on a pin, and the sizing
+       report states the window and the input range at every corner both ways. The datasheet
+       that states them for the user comes with the top block.
+     - Rows ``gm_input_cm`` and ``sat_margin_input_cm`` (the cell on ideal bias), and
+       ``input_cm_margin`` and ``input_cm_error`` on a node with the drawn bias and reference.
+       ``akitune:case:vcm_source`` (datasheet).
+   * - 15
      - Each temperature gets its own trim code, so drift after one trim is never measured.
      - serious
      - Not built yet. The ac bench must also give the cutoff at -40 and 125 C with the 27 C code
        held, with and without the card's coefficients, and the datasheet must say that
        +-3 % needs a new search at each temperature.
      - ``akitune:case:held_trim_drift``.
+
+4. Review of the changed plan
+=============================
+
+The findings of the review of the changed plan (findings 16 to 22) are listed in the table below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 20 8 30 38
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Cover
+   * - 16
+     - The CMFB loops lose their margin at code 0 once the fixed capacitors float (14 degrees
+       by hand with 0.3 pF per side).
+     - serious
+     - Each fixed capacitor keeps a grounded part of 1.2 pF per side, and the CMFB pairs are
+       degenerated for 70 degrees by hand at that load.
+     - Row ``cmfb_phase`` at both nodes, codes 0 and 15 and both load ends: 66.2 degrees least
+       (ff_m40, node X, code 0) in ``signoff sim signoff/gmc_lpf.toml cmfb --schematic``. The
+       grounded parts are drawn with the trim array: ``akitune:cell:gmc_trim_array``.
+   * - 17
+     - Twice C2's fixed part leaves C1 short, and Q rises to 0.80.
+     - serious
+     - The node totals are held at 2:1 with the load and parasitics; the sizing report gives
+       each cell's input and output capacitance per side for the planner.
+     - Needs the trim planner: ``akitune:case:adc_load``.
+   * - 18
+     - The input range fails the gain row at the card current (tail 40 mV out at 0.9 V).
+     - serious
+     - The sizing report computes the input range with both currents. The tails became four
+       3/2 units per side and the input devices 8/4 twice, so a 0.9 V input keeps 65 mV.
+     - Rows ``input_cm_margin`` and ``input_cm_error`` at 0.9 and 1.25 V. The filter's rows with
+       the card's resistance: ``akitune:case:card_current_filter``.
+   * - 19
+     - The cutoff row at the card resistance cannot be met at 4 bits.
+     - moderate
+     - Printed as the 4-bit miss by the filter's benches.
+     - ``akitune:case:card_current_filter``.
+   * - 20
+     - The Q claim of +-3 % over the load held only at tt.
+     - moderate
+     - The planner prints Q at both codes and load ends.
+     - ``akitune:case:adc_load``.
+   * - 21
+     - The budget left out the Vcm reference and its pin's source resistance.
+     - moderate
+     - The reference counts in the block current, and its source resistance is stated.
+     - Sizing report, sections 1 and 2 (3.0 uA, 142 kOhm at tt_27). ``benches/vcm.sp`` prints
+       ``source_kohm`` at every corner (124 to 168 kOhm).
+   * - 22
+     - The halved resistor raises Gm 1.42 times, not 1.6.
+     - moderate
+     - The fault names the cutoff at the ff corners and the cell's Gm row.
+     - Fault ``degeneration_halved`` on ``spec:gm_cell``. The cutoff entry needs the ac bench:
+       ``akitune:fault:degeneration_cutoff``.
+   * - probe
+     - Four of twelve cuts through the outer p-tap ring opened the resistor's compartment and
+       none was caught.
+     - serious
+     - The guard-ring check holds every resistor body (poly over the poly-resistor marker) as
+       well as every NMOS gate inside a closed p-tap ring, on every drawn cell.
+     - ``tests/test_guard_ring.py``: nine cuts round the transconductor's resistor compartment
+       with a fixed seed, all caught; ``make check-ring`` on every drawn cell.
+   * - probe
+     - With every capacitor grounded the MIM nears 31 pF, so the block would sit near the area
+       row.
+     - moderate
+     - The fixed parts float, with a grounded part per side.
+     - Needs the trim array and the top layout: ``gmc_lpf:spec:area``.
+
+5. Review of the cell plan
+==========================
+
+The plan of the bias, reference and CMFB cells was reviewed before they were drawn, by one
+reviewer who had only the requirements and the plan and who worked each case in small
+single-thread ngspice decks. Its findings are listed in the table below. The fixes changed the
+plan as section 1 of the cells' note (``design/gmc_lpf/cells.md``) now describes.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 20 8 30 38
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Cover
+   * - C1
+     - The 0.42/20 pull-up's model bin has a negative Pclm at ss, which ngspice refuses with its
+       parameter check on. The kit's init file turns the check off, so the benches ran.
+     - serious
+     - Two 0.42/10 devices in series.
+     - ``tests/test_benches.py``: every sized transistor at all nine corners with the check on,
+       and the 0.42/20 device refused at ss_m40.
+   * - C2
+     - The ramps did not prove the start-up at 125 C, where leakage started the core alone.
+     - moderate
+     - A third case starts from the dead state with the supply up and the PMOS gate at vdd.
+     - Row ``startup`` at cases 0, 1 and 2. Fault ``startup_removed`` on ``spec:startup``.
+       Leakage still starts the core within 1 ms at 125 C without xm5 (schematic run), so the
+       fault fails the row at the other corners.
+   * - C3
+     - With a 7/12 divider the Vcm margin failed at 1.62 V (tail 21 mV at ff_125 with the card,
+       the cascode sink 18 mV, a CMFB sense device 16 mV at ff_m40).
+     - serious
+     - An 8/13 divider (1.108 V, 0.997 V at 1.62 V) and a 10/8 cascode diode. The
+       specification's output common mode is now 1.1 V.
+     - Rows ``vcm_window`` and ``node_margin`` at 1.8 and 1.62 V (64.8 mV least, ss_m40 at
+       1.62 V, schematic). Sizing report section 3: least Vcm margin 236 mV as simulated and
+       193 mV with the card's resistance.
+   * - C4
+     - A 0.9 V input left the Gm_in tail 35.5 mV at ff_125, and in triode with the card's
+       current.
+     - serious
+     - Tails of four 3/2 units per side (W/L 6, was 3) and input devices of gm/ID 18. Three
+       tail sizings were simulated first: 39.7 mV (six 3/4 units), 43.2 mV (eight 3/4 units)
+       and 65.9 mV (eight 3/4 units with the wider input).
+     - Rows ``input_cm_margin`` (65.5 mV least) and ``input_cm_error`` (9.4 mV least) at 0.9 and
+       1.25 V, schematic. The card's current at 0.9 V: ``akitune:case:card_current_filter``.
+   * - C5
+     - The CMFB offset consumed the window margin: 1 % of replica current moved the output
+       common mode by 10 mV, and 40 samples gave 17.8 mV sigma.
+     - serious
+     - A replica of one whole load side on each side, sense pairs of four 2/2 copies, tails of
+       two units each and a 119 kOhm degeneration.
+     - ``signoff sim signoff/gmc_lpf.toml cmfb --samples 30`` at tt_27 (node X, code 0). The
+       schematic draws one mismatch sample for each m= instance, so it overstates the spread;
+       the extracted cells draw each copy. The figure of the extracted run stands in the
+       closing note of this change.
+   * - C6
+     - The code 0 margin had little reserve against parasitics at vcmfb (62 degrees with 0.3 pF
+       more) or a smaller grounded part.
+     - moderate
+     - The grounded part is 1.2 pF per side, and the rows run on the extracted cells, whose
+       vcmfb wiring is in the netlist.
+     - Row ``cmfb_phase``.
+   * - C7
+     - The loop-break point was not stated; a break at vcmfb reads 18 degrees more.
+     - moderate
+     - The break is at the sense gates, stated in the bench.
+     - ``benches/cmfb.sp``.
+   * - C8
+     - Monte Carlo operating points sometimes converged to a state with nodes at hundreds of
+       volts.
+     - note
+     - The cmfb bench sets starting points inside the amplifier and 1 TOhm from every node to
+       ground; its second cell holds the node's differential DC level as the filter does.
+     - 30 of 30 samples converge in ``signoff sim ... cmfb --samples 30`` at tt_27.
+   * - C9
+     - The Vcm pin's source resistance (99 to 200 kOhm) and its noise and supply ripple.
+     - note
+     - Stated in the sizing report; the datasheet states that the pin must be buffered.
+     - ``benches/vcm.sp`` ``source_kohm``. Datasheet: ``akitune:case:vcm_source``.
+   * - C10
+     - The replica and the loads sit in different cells, so no common centroid covers them.
+     - note
+     - The top layout places each amplifier beside its node's transconductors.
+     - ``akitune:cell:gmc_lpf``.
+   * - sizing
+     - With a one-unit start-up sense device the start-up stayed half on at the cold corners,
+       and the core current no longer followed the resistor (found in the sizing runs).
+     - serious
+     - Two units in the start-up sense device.
+     - ``tests/test_benches.py``: the core current falls by more than 20 % for 1.5 times the
+       resistance at ss_m40, tt_27 and ff_125, and the start-up device carries under 0.1 % of
+       the core current at ss_m40 and ff_125.

@@ -11,9 +11,11 @@ set ::sd_w        0.60   ;# source and drain strip beside a gate
 set ::unit_gap    0.60   ;# diffusion gap between units
 set ::head_h      2.20   ;# poly resistor contact head, room for its cuts
 set ::bar_gap     2.00   ;# gap between resistor bars
+set ::bar_w       1.41   ;# resistor bar width unless a row gives its own
 
-set ::tracks {}
-set ::labels {}
+set ::tracks       {}
+set ::tracks_drawn 0
+set ::labels       {}
 
 # ----------------------------------------------------------------------------
 # Sizes
@@ -56,7 +58,8 @@ proc new_cell {name} {
 # Tracks
 # ----------------------------------------------------------------------------
 
-# Every metal1 track is drawn last, once the right end of the block is known.
+# Every metal1 track is drawn once the right end of its block is known. A
+# track is drawn only once, so a block beside another can end its own tracks.
 proc track {net y} {
     lappend ::tracks [list $net $y]
 }
@@ -84,11 +87,12 @@ proc tap_to_track {cx y_from y_track} {
 }
 
 proc draw_tracks {left right rails rail_left} {
-    foreach entry $::tracks {
+    foreach entry [lrange $::tracks $::tracks_drawn end] {
         lassign $entry net y
         set start [expr {$net in $rails ? $rail_left : $left}]
         rect m1 $start $y $right [expr {$y + $::track_h}]
     }
+    set ::tracks_drawn [llength $::tracks]
 }
 
 # ----------------------------------------------------------------------------
@@ -104,6 +108,25 @@ proc abba {rail copies source_a drain_a drain_b source_b gate_a gate_b} {
     for {set group 0} {$group < $copies / 2} {incr group} {
         lappend units [list $source_a $drain_a $gate_a] [list $source_b $drain_b $gate_b] \
                       [list $drain_b $source_b $gate_b] [list $drain_a $source_a $gate_a]
+    }
+    lappend units [list $rail $rail $rail]
+    return $units
+}
+
+# A mirrored row places each device of the list once in order and once
+# flipped in reverse order, for each two copies, so every device has its
+# centroid at the middle of the row. A device is {source drain gate}.
+proc mirrored {rail copies devices} {
+    if {$copies < 2 || $copies % 2} { error "a mirrored row needs an even count of copies, not $copies" }
+    set units [list [list $rail $rail $rail]]
+    for {set group 0} {$group < $copies / 2} {incr group} {
+        foreach device $devices {
+            lappend units $device
+        }
+        foreach device [lreverse $devices] {
+            lassign $device source drain gate
+            lappend units [list $drain $source $gate]
+        }
     }
     lappend units [list $rail $rail $rail]
     return $units
@@ -152,10 +175,11 @@ proc mos_row {type x0 bottom w l units gate_nets sd_nets} {
 
 # One bar is {bottom top}. Heads on the same bottom net are joined in local
 # interconnect, a bottom head on the rail drops to the guard ring, and top
-# heads go to the tracks above.
-proc resistor_row {x0 bottom length bars top_nets rail ring_top} {
+# heads go to the tracks above. A bottom net that also has a track above
+# rises to it in the gap right of its last bar.
+proc resistor_row {x0 bottom length bars top_nets rail ring_top {width ""}} {
+    if {$width eq ""} { set width $::bar_w }
     set drawn [expr {$length - 0.16}]
-    set width 1.41
     set y0 [expr {$bottom + $::head_h}]
     set y1 [expr {$y0 + $drawn}]
     set tops [channel $top_nets [expr {$y1 + $::head_h + 0.6}] 1]
@@ -180,7 +204,13 @@ proc resistor_row {x0 bottom length bars top_nets rail ring_top} {
         set x [expr {$end + $::bar_gap}]
     }
     dict for {net starts} $heads {
-        rect li [lindex $starts 0] $bottom [expr {[lindex $starts end] + $width}] [expr {$bottom + 0.4}]
+        set end [expr {[lindex $starts end] + $width}]
+        if {[dict exists $tops $net]} {
+            set riser [expr {$end + $::bar_gap / 2}]
+            set end [expr {$riser + 0.15}]
+            tap_to_track $riser $bottom [dict get $tops $net]
+        }
+        rect li [lindex $starts 0] $bottom $end [expr {$bottom + 0.4}]
     }
     set top [expr {$y1 + $::head_h + 0.6 + $::track_pitch * ([llength $top_nets] - 1) + $::track_h}]
     return [dict create bottom $bottom top $top right [expr {$x - $::bar_gap}]]
@@ -252,22 +282,33 @@ proc ntap_ring {x1 y1 x2 y2 net} {
 # Ports and output
 # ----------------------------------------------------------------------------
 
-# A port without a label of its own is labelled on the first of its tracks.
+# A net without a label of its own is labelled on the first of its tracks.
+proc label_net {net left} {
+    set spot [lsearch -index 0 -inline $::labels $net]
+    if {$spot eq ""} {
+        set entry [lsearch -index 0 -inline $::tracks $net]
+        if {$entry eq ""} { error "net $net has no track and no label" }
+        set y [lindex $entry 1]
+        set spot [list $net m1 $left $y [expr {$left + 0.3}] [expr {$y + $::track_h}]]
+    }
+    lassign $spot name layer a b c d
+    box values [um $a] [um $b] [um $c] [um $d]
+    label $name c $layer
+}
+
 proc port_labels {ports left} {
     set index 1
     foreach net $ports {
-        set spot [lsearch -index 0 -inline $::labels $net]
-        if {$spot eq ""} {
-            set entry [lsearch -index 0 -inline $::tracks $net]
-            if {$entry eq ""} { error "port $net has no track and no label" }
-            set y [lindex $entry 1]
-            set spot [list $net m1 $left $y [expr {$left + 0.3}] [expr {$y + $::track_h}]]
-        }
-        lassign $spot name layer a b c d
-        box values [um $a] [um $b] [um $c] [um $d]
-        label $name c $layer
+        label_net $net $left
         port make $index
         incr index
+    }
+}
+
+# Inner nets keep their names through extraction
+proc net_labels {nets left} {
+    foreach net $nets {
+        label_net $net $left
     }
 }
 

@@ -3,6 +3,7 @@
 # ============================================================================
 
 import json
+import math
 import os
 import re
 import shutil
@@ -11,11 +12,12 @@ from pathlib import Path
 
 import pytest
 
-from akitune import bench, models, netlist
+from akitune import bench, fit, models, netlist
 
 ROOT  = Path(__file__).resolve().parents[1]
 SIZES = ROOT / "design" / "gmc_lpf" / "sizes.json"
 DECK  = ROOT / "benches" / "transconductor.sp"
+CARDS = fit.read_cards(ROOT / "design" / "cards" / "sky130_level1.spice")
 
 
 def sizes():
@@ -27,14 +29,24 @@ def sizes():
 # ----------------------------------------------------------------------------
 
 def test_hand_gm_written_out():
-    cell = sizes()["gmc_transconductor"]
-    gm = 16.0 * 6e-6
-    segment = 2000 * (9.8 - 0.0592) / (1.41 - 0.056) + 2 * 188.2 / (1.41 - 0.056 + 1.41)
-    n = 1 + (gm + 0.2 * gm) * (2 * segment) / 2
+    table = sizes()
+    cell, current, vcm = table["gmc_transconductor"], table["testbench"]["bias_current_a"], table["common_mode_v"]
+    card = fit.lookup(CARDS, "nfet_01v8", "tt_27", cell["input"]["l"])
+    beta = card.kp * cell["input"]["w"] * cell["input"]["m"] / cell["input"]["l"]
+
+    # source potential with its own body effect, then the square law
+    source = 0.3
+    for _ in range(200):
+        vth = card.vth + card.gamma * (math.sqrt(card.phi + source) - math.sqrt(card.phi))
+        source = vcm - vth - math.sqrt(2 * current / (beta * (1 + card.lam * (vcm - source))))
+    gm = math.sqrt(2 * beta * current * (1 + card.lam * (vcm - source)))
+    gmb = gm * card.gamma / (2 * math.sqrt(card.phi + source))
+    bar = cell["degeneration"]
+    segment = 2000 * (bar["l"] - 0.0592) / (bar["w"] - 0.056) + 2 * 188.2 / (bar["w"] - 0.056 + 1.41)
+    n = 1 + (gm + gmb) * bar["segments"] * segment / 2
     expected = gm / (2 * n)
-    assert cell["gm_over_id"] == 16.0 and cell["body_ratio"] == 0.2
-    assert bench.transconductor_hand(sizes())["gm_us"] == pytest.approx(1e6 * expected, rel=1e-3)
-    assert 17.0 < 1e6 * expected < 19.0
+    assert bench.transconductor_hand(table, CARDS)["gm_us"] == pytest.approx(1e6 * expected, rel=1e-3)
+    assert 15.0 < 1e6 * expected < 21.0
 
 
 def test_pair_gm_is_half_of_degenerated_gm():
@@ -78,7 +90,7 @@ def test_report_marks_the_miss():
 
 def test_compare_needs_every_figure():
     with pytest.raises(KeyError):
-        bench.compare("transconductor", sizes(), {"gm_us": 17.0, "idd_ua": 12.0})
+        bench.compare("transconductor", sizes(), {"gm_us": 17.0, "idd_ua": 12.0}, CARDS)
 
 
 # ----------------------------------------------------------------------------

@@ -17,11 +17,11 @@ vref     vref  0    {vdd}
 
 * bias references
 irn      vref  vbn  {ibias}
-xrn      vbn   vbn  0     0     sky130_fd_pr__nfet_01v8  w=6  l=4 m=2
+xrn      vbn   vbn  0     0     sky130_fd_pr__nfet_01v8  w=3  l=2 m=4
 irp      vcmfb 0    {ibias}
 xrp      vcmfb vcmfb vref vref  sky130_fd_pr__pfet_01v8  w=6  l=2 m=4
-irc      vbp   0    {ibias}
-xrc      vbp   vbp  vref  vref  sky130_fd_pr__pfet_01v8  w=16 l=8 m=1
+irc      vbp   0    {ibias/2}
+xrc      vbp   vbp  vref  vref  sky130_fd_pr__pfet_01v8  w=10 l=8 m=1
 
 * cell under test
 xdut inp inn outp outn vcmfb vbp vbn vdd 0 gmc_transconductor

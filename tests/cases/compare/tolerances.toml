@@ -30,3 +30,6 @@ absolute = 0.060
 
 [cell_gm]
 relative = 0.10
+
+[core_current]
+relative = 0.20

@@ -1,0 +1,94 @@
+* cmfb.sp   common-mode loop of one filter node
+* ============================================================================
+* Two transconductors drive the node, their inputs at the drawn Vcm, and the
+* CMFB amplifier drives their loads. The capacitors are the node's
+* common-mode load per side for trim code 'code' on node X (node=0, C1,
+* two units a bit) or node Y (node=1, C2 and the ADC load cload). The loop
+* is broken at the amplifier's sense inputs: 1 TH closes it at DC, and the
+* test signal comes in through 1 F. On node X the first cell is Gm_in, whose
+* inputs sit at vin_cm when it is set and at the drawn vcm otherwise. The
+* second cell is wired as the damping cell, outputs back to its inputs
+* through 1 TH, so the node's differential DC level is held as the filter's
+* loop holds it, while at AC its inputs rest on vcm.
+
+.include ../netlist/gmc_transconductor.spice
+.include ../netlist/gmc_cmfb.spice
+.include ../netlist/gmc_bias.spice
+.include ../netlist/gmc_vcm.spice
+
+.param node=0 code=0 cload=0.5p vin_cm=0
+.param cground=1.2p cunit=147f mim=2f
+.param cswitched={max(code*cunit*(2-node), 1f)}
+.param wground={sqrt(cground/mim)-0.15} wswitched={sqrt(cswitched/mim)-0.15}
+
+* supply, bias and reference
+vdd      vdd   0     {vdd}
+xbias    vbn   vbp   vdd   0     gmc_bias
+xvcm     vcm   vdd   0     gmc_vcm
+
+* node under test
+evin     vin   vfix  vcm   0     {ternary_fcn(vin_cm > 0, 0, 1)}
+vvin     vfix  0     {vin_cm}
+xcell1   vin   vin   outp  outn  vcmfb vbp   vbn   vdd   0     gmc_transconductor
+xcell2   fbp   fbn   outp  outn  vcmfb vbp   vbn   vdd   0     gmc_transconductor
+lfbp     outn  fbp   1t
+lfbn     outp  fbn   1t
+cfbp     fbp   vcm   1
+cfbn     fbn   vcm   1
+xcmfb    sensep sensen vcm vcmfb vbn   vbp   vdd   0     gmc_cmfb
+
+* common-mode load per side
+xcgp     outp  0     sky130_fd_pr__cap_mim_m3_1  w={wground}   l={wground}
+xcgn     outn  0     sky130_fd_pr__cap_mim_m3_1  w={wground}   l={wground}
+xcsp     outp  0     sky130_fd_pr__cap_mim_m3_1  w={wswitched} l={wswitched}
+xcsn     outn  0     sky130_fd_pr__cap_mim_m3_1  w={wswitched} l={wswitched}
+clp      outp  0     {node*cload}
+cln      outn  0     {node*cload}
+
+* loop break
+lbp      outp  sensep 1t
+lbn      outn  sensen 1t
+cip      sensep test  1
+cin      sensen test  1
+vtest    test  0     dc 0 ac 1
+
+* Starting point, inside the amplifier too, and 1 TOhm from every node to
+* ground. Without them ngspice's gmin stepping can settle where the
+* degeneration resistors, whose card raises R with the voltage across them,
+* hold hundreds of volts. The shunts draw picoamperes.
+.nodeset v(outp)={0.615*vdd} v(outn)={0.615*vdd} v(vcmfb)={vdd-1.12} v(vbn)=0.62 v(vbp)={vdd-1.35}
+.nodeset v(xcmfb.sa1)={0.615*vdd-0.7} v(xcmfb.sa2)={0.615*vdd-0.7} v(xcmfb.da)={vdd-1.12}
+.nodeset v(xcmfb.sb1)={0.615*vdd-0.7} v(xcmfb.sb2)={0.615*vdd-0.7}
+.options rshunt=1e12
+
+* differential test current, off for the loop run
+idiff    outp  outn  dc 0 ac 0
+
+.control
+op
+let cm_error_mv = 1000*abs((v(outp) + v(outn))/2 - v(vcm))
+let vcm_v = v(vcm)
+let vcmfb_v = v(vcmfb)
+let idd_ua = -1e6*i(vdd)
+print cm_error_mv vcm_v vcmfb_v idd_ua
+show m : id vds vdsat
+
+ac dec 40 1k 1g
+let loop = (v(outp) + v(outn))/2/v(sensep)
+let loop_db = db(loop)
+let loop_deg = 180/pi*cph(loop)
+meas ac loop_gain_db find loop_db at=1k
+meas ac unity_hz when loop_db=0
+meas ac phase_deg find loop_deg when loop_db=0
+let phase_margin_deg = phase_deg
+print phase_margin_deg
+
+* differential resistance of the node, loop closed at DC
+alter vtest acmag = 0
+alter idiff acmag = 1
+ac lin 1 10 10
+let node_rout_mohm = 1e-6*abs(real(v(outp) - v(outn)))
+print node_rout_mohm
+.endc
+
+.end

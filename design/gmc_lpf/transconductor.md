@@ -5,9 +5,9 @@
 The cell is an `nfet_01v8` differential pair with split tails and a `res_xhigh_po` degeneration
 resistor Rs between the two sources, loaded by cascoded `pfet_01v8` current sources. The load gates
 (`vcmfb`) are driven by the common-mode feedback amplifier, and the cascode gates (`vbp`) and tail
-gates (`vbn`) by the bias core. Both are later cells, so all three are ports. Every branch carries
-6 uA at tt_27, and the sizes below stand in `sizes.json`, which both the netlist writer and the
-Magic script read. The layout places each transistor pair in one common-centroid row (A B B A,
+gates (`vbn`) by the bias core, so all three are ports. Every branch carries 5.4 uA at tt_27. The
+sizes below come from `akitune size` and stand in `sizes.json`, which both the netlist writer and
+the Magic script read. The layout places each transistor pair in one common-centroid row (A B B A,
 repeated for four copies) with a dummy at each end, the resistor as two matched bars between two
 dummy bars, the NMOS devices and the resistor in a p-tap ring and the PMOS devices in an n-well
 ring. Tap strips cross each ring between rows to keep every device within the latch-up distance of
@@ -18,17 +18,17 @@ The devices are listed in the table below, per side of the pair.
 | device  | model                          | W (um) | L (um) | copies | role                         |
 |---------|--------------------------------|--------|--------|--------|------------------------------|
 | input   | sky130_fd_pr__nfet_01v8        | 8      | 4      | 2      | pair, gate area 64 um2       |
-| tail    | sky130_fd_pr__nfet_01v8        | 6      | 4      | 2      | split tail current sink      |
+| tail    | sky130_fd_pr__nfet_01v8        | 3      | 2      | 4      | split tail, four bias units  |
 | load    | sky130_fd_pr__pfet_01v8        | 6      | 2      | 4      | current source, gate vcmfb   |
 | cascode | sky130_fd_pr__pfet_01v8        | 8      | 1      | 4      | load cascode, gate vbp       |
-| Rs      | sky130_fd_pr__res_xhigh_po_1p41| 1.41   | 9.8    | 2 in series | degeneration, s1 to s2  |
+| Rs      | sky130_fd_pr__res_xhigh_po_1p41| 1.41   | 10.09  | 2 in series | degeneration, s1 to s2  |
 
 The ports are listed in the table below.
 
 | port       | use                                                    |
 |------------|--------------------------------------------------------|
 | inp, inn   | differential input, common mode 0.9 to 1.25 V          |
-| outp, outn | current outputs, held at 1.05 V by the CMFB loop       |
+| outp, outn | current outputs, held at vcm (1.108 V) by the CMFB loop |
 | vcmfb      | load gate, from the CMFB amplifier                     |
 | vbp        | cascode gate, from the bias core                       |
 | vbn        | tail gate, from the bias core                          |
@@ -52,68 +52,54 @@ mirror output impedance). The kit's model card gives the resistor as
 
 ## 3. Numbers at tt_27
 
-The input devices are sized for gm/ID of about 16 /V at 6 uA (moderate inversion), and gmb is
-taken as 0.2 gm. One ngspice operating point of the device (tt_27, VGS 0.73 V) gave gm/ID of 16.0
-and gmb/gm of 0.20, so these two values are a check of the choice, not a fit.
+The sizing step (`akitune size`) takes the input device's gm from gm/ID = 18 /V at 5.4 uA with
+the fitted Level 1 card, and the degeneration from the Gm that the cutoff needs. The figures are
+those of the sizing report.
 
 | quantity                  | value                    |
 |---------------------------|--------------------------|
-| gm of one input device    | 96 uS                    |
-| Rs (2 x 14.52 kOhm)       | 29.05 kOhm               |
-| n                         | 1 + 115.2 uS x 14.52 kOhm = 2.67 |
-| Gm                        | 96 / (2 x 2.67) = 17.96 uS (target 17.8) |
-| supply current            | 2 x 6 uA = 12 uA         |
-| ro of an input device     | about 3.2 MOhm (gds 0.31 uS at L = 4 um) |
-| drain resistance, n side  | 3.2 MOhm x 2.67 = 8.5 MOhm |
-| drain resistance, p side  | 84 uS x 2.4 MOhm x 2.4 MOhm, about 480 MOhm |
-| output resistance, one cell | about 8.4 MOhm, so 4.2 MOhm with two cells on a node |
+| gm of one input device    | 98.5 uS (gmb 20.0 uS)    |
+| Rs (2 x 14.96 kOhm)       | 29.91 kOhm               |
+| n                         | 2.771                    |
+| Gm                        | 17.77 uS (target 17.77)  |
+| supply current            | 2 x 5.4 uA = 10.8 uA     |
 
-Without cascodes the load would give about 10 MOhm per side and each node about 2.7 MOhm, under
-the 3 MOhm that keeps the gain loss g_o / Gm under 2 %. The loads are therefore cascoded.
+`make bench` gives 17.04 uS and 10.47 uA on the testbench's ideal 5.4 uA bias, and the sizing
+report gives 17.97 uS on the drawn bias cell at tt_27. The loads are cascoded, because a simple
+load would leave each node under the 3 MOhm that keeps the gain loss g_o / Gm under 2 %. With two
+cells on a node the differential resistance is about 8 MOhm (`cmfb` bench).
 
 ## 4. Headroom
 
 The input and output common modes are shared in the filter, so the input device always has
 VDS = VGS. The floor of the common mode is VGS of the input device plus the tail's VDSAT, and the
-ceiling is VDD less the load's VSD and the cascode's VDSAT. At tt_27 VGS is 0.72 V and the tail's
-VDSAT 0.12 V, and the cascode reference (a 16/8 diode at the branch current) leaves the load 0.23 V
-against its VDSAT of 0.12 V. These are BSIM4's figures from the operating point of `make bench`.
-The output common mode is set to 1.05 V, and the input common mode may lie between 0.9 and
-1.25 V (rows `gm_input_cm` and `sat_margin_input_cm`).
+ceiling is the cascode's gate plus its |VTH| (Elementary Structures of Analog IC Building
+Blocks, section 4.3.2). The sizing report gives both edges at every corner by hand and as
+simulated. The tails were widened from two 6/4 devices to four 3/2 units per side and the input
+devices run at gm/ID = 18 /V, because a 0.9 V input otherwise left the tail of Gm_in under 50 mV
+at ff_125 (design review, finding C4).
 
-The narrowest case is ff_125, where the constant-gm core draws 1.7 times its tt_27 current as
-simulated and 2.6 times with the card's temperature coefficient of `res_xhigh_po`. Both currents
-are simulated in the row `sat_margin_hot`. Two sizing steps came from runs. At an output common
-mode of 1.10 V, `signoff sim signoff/gmc_lpf.toml transconductor --at vdd=1.62` left the cascode
-16 mV of margin at ff_125 with 1.7 times the current, a crossing outside the specification's
-corners. At 1.05 V the same run gives 62 mV, and no row at 1.8 V loses margin. With tails 4 um
-wide, the tail's margin at ss_125 with a 0.9 V input was 49 mV in `signoff run`, so the tails are
-6 um wide.
+The narrowest case is ff_125, where the constant-gm core draws about 1.6 times its tt_27 current
+as simulated and 2.1 times with the card's temperature coefficient of `res_xhigh_po`. The cell
+rows `sat_margin_hot` apply 1.7 and 2.6 times the current to the testbench's bias, and the node
+rows of the `cmfb` bench apply the drawn bias at 1.8 and 1.62 V.
 
 ## 5. Spread of Gm over corners
 
-At a fixed bench bias of 6 uA, gm/ID in weak inversion is 1 / (n kT/q) and falls as 1 / T, and in
-moderate inversion it moves less. Scaling by 1 / T therefore bounds it between
-16 x 300 / 398 = 12.1 /V at 125 C and 16 x 300 / 233 = 20.6 /V at -40 C. Rs moves by +-15 %
-with the resistor corner (2000 +- 300 ohm/sq), paired with slow and fast transistors. The hand
-extremes are
-
-    ss_125  Gm = 1 / (2 / 72.6 uS + 1.2 x 33.4 kOhm)  = 14.8 uS
-    ff_m40  Gm = 1 / (2 / 124 uS  + 1.2 x 24.7 kOhm)  = 21.8 uS
-
-and the row `gm_cell` holds Gm between 14 and 23 uS, the extremes widened by about 5 %. Halving Rs
-raises Gm at tt_27 to 1 / (20.8 kOhm + 17.4 kOhm) = 26.2 uS, outside the band, which the fault
+At a fixed bias, gm/ID falls with temperature and Rs moves by +-15 % with the resistor corner, so
+the row `gm_cell` holds Gm between 14 and 23 uS on the testbench's fixed 5.4 uA, the hand extremes
+of the first sizing widened by about 5 %. With the drawn constant-gm bias the spread as simulated
+is 1.33 over the nine corners (sizing report, section 4), the spread that the trim covers.
+Halving Rs raises Gm at tt_27 to about 28 uS, outside the band, which the fault
 `degeneration_halved` shows.
 
 ## 6. Simulated figures
 
 `make bench` runs `benches/transconductor.sp` on the schematic netlist at tt_27 and prints the
 hand figures beside the simulated ones. `signoff run signoff/gmc_lpf.toml` runs the same deck on
-the extracted netlist at all nine corners and writes `build/signoff/gmc_lpf/spec/table.md`. The
-figures of both runs stand in the closing note of the issue that built this cell, with the runs
-named.
+the extracted netlist at all nine corners and writes `build/signoff/gmc_lpf/spec/table.md`.
 
-The gm of the tails (0.9 of the input gm) and of the loads (0.8) are far above the 0.3 that the
-noise budget asks for, because their VDSAT is what sets the headroom at ff_125 and at the low end
-of the input range. The noise row is a
-stretch row and is expected to stay unmet.
+The gm of the tails and loads is about as large as the input gm, not the 0.3 that the noise
+budget asks for, because their VDSAT sets the headroom at ff_125 and at the low end of the input
+range. The sizing report estimates the thermal output noise at about 142 uVrms before flicker
+noise, and the noise row is a stretch row.
