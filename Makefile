@@ -5,19 +5,19 @@
 PYTHON ?= python3
 MAGIC  := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 SIZES  := design/gmc_lpf/sizes.json
-CELLS  := gmc_transconductor gmc_bias gmc_vcm gmc_cmfb
-DRAWN  := gmc_transconductor gmc_bias gmc_vcm gmc_cmfb
+CELLS  := gmc_transconductor gmc_bias gmc_vcm gmc_cmfb gmc_trim_array gmc_lpf
+DRAWN  := gmc_transconductor gmc_bias gmc_vcm gmc_cmfb gmc_trim_array
 
 NETLISTS := $(CELLS:%=netlist/%.spice)
 LAYOUTS  := $(DRAWN:%=build/gds/%.gds)
 
-.PHONY: all size check-size netlist layout bench fit check-cards compare check-ring deps test signoff lock clean
+.PHONY: all size check-size plan check-plan netlist layout bench fit check-cards compare check-ring deps test signoff lock clean
 
 # ----------------------------------------------------------------------------
 # Main job
 # ----------------------------------------------------------------------------
 
-all: size netlist layout bench compare
+all: size plan netlist layout bench compare
 
 # Sizes and the sizing report from the default specification
 size:
@@ -25,6 +25,22 @@ size:
 
 check-size:
 	$(PYTHON) -m akitune.cli size --check
+
+# Trim array, predicted codes, trim report and the ac benches' search. The
+# plan covers the wiring of the cells as drawn from the committed sizes, so a
+# new plan is drawn and planned again until sizes.json stays put.
+EXTRACTED := $(DRAWN:%=build/extracted/%.spice)
+
+plan: $(EXTRACTED)
+	$(PYTHON) -m akitune.cli plan --extracted build/extracted
+
+check-plan: $(EXTRACTED)
+	$(PYTHON) -m akitune.cli plan --check --extracted build/extracted
+
+build/extracted/%.spice: build/gds/%.gds netlist/%.spice
+	rm -f $@
+	signoff extract signoff/gmc_lpf.toml $*
+	@test -s $@ || { echo "signoff extract wrote no $@"; exit 1; }
 
 netlist: $(NETLISTS)
 
@@ -92,7 +108,7 @@ deps:
 test: deps
 	$(PYTHON) -m pytest -q tests
 	rm -rf build/gds $(NETLISTS)
-	$(MAKE) check-size netlist layout check-ring check-cards compare
+	$(MAKE) check-size check-plan netlist layout check-ring check-cards compare
 	$(MAKE) signoff
 
 signoff:

@@ -5,7 +5,14 @@
 # ngspice leaves out the temperature coefficient of the res_xhigh_po body,
 # and a .param after the kit's includes does not reach the resistor. This
 # command bench takes the header that signoff writes, swaps the resistor
-# parameter file for a scaled copy, and runs an ordinary deck behind it.
+# parameter file for a scaled copy, and runs an ordinary deck behind it. The
+# header's parameters are set again after the deck, whose own defaults would
+# otherwise win.
+#
+# --margin PREFIX adds the least VDS - VDSAT of the devices under PREFIX.
+# --held searches the trim code at the corner's temperature with the
+# resistors as the card gives them there, then holds that code at -40 and
+# 125 C with the resistors scaled by the card's coefficient at each.
 
 import argparse
 import os
@@ -14,10 +21,14 @@ import subprocess
 import sys
 from pathlib import Path
 
-from . import bench, spice
+from . import bench, margin, models, spice
 
 NEEDED = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_RES_SCALE")
+HELD_NEEDED = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR")
 PRINTED = re.compile(r"^\s*[a-z_][\w]*\s*=\s*\S+\s*$", re.I)
+HELD_ENDS = (("cold", -40.0), ("hot", 125.0))
+# the kit's resistor parameter files by corner, as models.card_factor names them
+RES_CORNERS = {"nom": "typ", "typ": "typ", "low": "low", "high": "high"}
 
 
 def scaled_header(header_text, scale, folder):
@@ -34,41 +45,125 @@ def scaled_header(header_text, scale, folder):
     return lines
 
 
-def deck(header_path, netlist_path, bench_path, scale, folder):
+def header_parameters(lines):
+    """The header's .param lines, to be set again after the deck's own."""
+    return [line for line in lines if re.match(r"\s*\.param\b", line, re.I)]
+
+
+def with_temperature(lines, temp):
+    """The header's lines with its one .temp line set to temp."""
+    found = [index for index, line in enumerate(lines) if re.match(r"\s*\.temp\b", line, re.I)]
+    if len(found) != 1:
+        raise spice.SpiceError(f"the header holds {len(found)} .temp lines, not one")
+    return [f".temp {temp:g}" if index == found[0] else line for index, line in enumerate(lines)]
+
+
+def resistor_corner(header_text):
+    """typ, low or high, from the resistor parameter file the header includes."""
+    found = re.findall(r"parameters_res_(\w+)\.spice", header_text)
+    if len(found) != 1 or found[0] not in RES_CORNERS:
+        raise spice.SpiceError(f"cannot tell the resistor corner from the header's files {found}")
+    return RES_CORNERS[found[0]]
+
+
+def deck(header_path, netlist_path, bench_path, scale, folder, temp=None, extra=()):
+    """A card deck: the scaled header, the deck, then the header's and the extra parameters."""
     header = scaled_header(Path(header_path).read_text(), scale, folder)
+    if temp is not None:
+        header = with_temperature(header, temp)
     body = bench.deck_body(bench_path, [netlist_path])
     return "\n".join([f"card run of {Path(bench_path).name} with res_xhigh_po x {scale:g}",
-                      *header, body, ".end", ""])
+                      *header, body, *header_parameters(header), *extra, ".end", ""])
 
 
-def run(bench_path, environ=os.environ):
-    missing = [name for name in NEEDED if not environ.get(name)]
+def simulate(text, folder, name, environ):
+    """One ngspice run of text in folder; its printed 'name = value' lines."""
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / f"{name}.sp").write_text(text)
+    (folder / ".spiceinit").write_text("set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\n")
+    done = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, text=True, errors="replace",
+                          env={**environ, "SPICE_USERINIT_DIR": str(folder.resolve()), "OMP_NUM_THREADS": "1"},
+                          stdout=subprocess.PIPE, stderr=subprocess.STDOUT, timeout=spice.GUARD_SECONDS)
+    log = folder / f"{name}.log"
+    log.write_text(done.stdout)
+    spice._check(done.stdout, done.returncode, log)
+    return [line.strip() for line in done.stdout.splitlines() if PRINTED.match(line)], done.stdout
+
+
+def _environment(environ, needed):
+    missing = [name for name in needed if not environ.get(name)]
     if missing:
         raise spice.SpiceError(f"{', '.join(missing)} not set; this runs as a signoff command bench")
+    folder = Path(environ["SIGNOFF_DIR"])
+    folder.mkdir(parents=True, exist_ok=True)
+    return folder
+
+
+def value_of(printed, name):
+    """The one value printed under name; none or several is an error."""
+    found = [line.split("=", 1)[1].strip() for line in printed if line.split("=", 1)[0].strip() == name]
+    if len(found) != 1:
+        raise spice.SpiceError(f"the deck printed {name} {len(found)} times, not once")
+    try:
+        return float(found[0])
+    except ValueError:
+        raise spice.SpiceError(f"{name} is not a number: {found[0]!r}") from None
+
+
+def run(bench_path, environ=os.environ, margins=()):
+    folder = _environment(environ, NEEDED)
     try:
         scale = float(environ["SIGNOFF_RES_SCALE"])
     except ValueError:
         raise spice.SpiceError(f"SIGNOFF_RES_SCALE is not a number: {environ['SIGNOFF_RES_SCALE']!r}") from None
-    folder = Path(environ["SIGNOFF_DIR"])
-    folder.mkdir(parents=True, exist_ok=True)
     text = deck(environ["SIGNOFF_HEADER"], environ["SIGNOFF_NETLIST"], bench_path, scale, folder)
-    (folder / "card.sp").write_text(text)
-    (folder / ".spiceinit").write_text("set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\n")
-    done = subprocess.run(["ngspice", "-b", "card.sp"], cwd=folder, text=True, errors="replace",
-                          env={**environ, "SPICE_USERINIT_DIR": str(folder.resolve()), "OMP_NUM_THREADS": "1"},
-                          stdout=subprocess.PIPE, stderr=subprocess.STDOUT, timeout=spice.GUARD_SECONDS)
-    log = folder / "card.log"
-    log.write_text(done.stdout)
-    spice._check(done.stdout, done.returncode, log)
-    return [line.strip() for line in done.stdout.splitlines() if PRINTED.match(line)]
+    printed, log = simulate(text, folder, "card", environ)
+    if margins:
+        try:
+            worst, device = min(margin.smallest(log, prefix) for prefix in margins)
+        except margin.MarginError as error:
+            raise spice.SpiceError(f"margin: {error}") from None
+        printed += [f"sat_margin_mv = {1000 * worst:.6g}"]
+    return printed
+
+
+def run_held(bench_path, environ=os.environ):
+    """Search at the corner's temperature, then hold the code at -40 and 125 C, all on the card."""
+    folder = _environment(environ, HELD_NEEDED)
+    header_text = Path(environ["SIGNOFF_HEADER"]).read_text()
+    corner = resistor_corner(header_text)
+    found = re.findall(r"(?m)^\s*\.temp\s+(\S+)", header_text)
+    if len(found) != 1:
+        raise spice.SpiceError(f"the header holds {len(found)} .temp lines, not one")
+    temp = float(found[0])
+    scale = models.card_factor(temp, corner)
+    text = deck(environ["SIGNOFF_HEADER"], environ["SIGNOFF_NETLIST"], bench_path, scale, folder / "search")
+    printed, _ = simulate(text, folder / "search", "card", environ)
+    code = value_of(printed, "trim_code")
+    if not (0 <= code <= 15 and code == int(code)):
+        raise spice.SpiceError(f"the search gave trim_code {code:g}, not a code of 0 to 15")
+    result = [f"trim_code = {int(code)}", f"search_scale = {scale:.6g}"]
+    for end, held_temp in HELD_ENDS:
+        held_scale = models.card_factor(held_temp, corner)
+        text = deck(environ["SIGNOFF_HEADER"], environ["SIGNOFF_NETLIST"], bench_path, held_scale,
+                    folder / end, temp=held_temp, extra=[f".param code_in={int(code)} held=0"])
+        held, _ = simulate(text, folder / end, "card", environ)
+        if value_of(held, "trim_code") != code:
+            raise spice.SpiceError(f"the {end} run measured code {value_of(held, 'trim_code'):g}, not {code:g}")
+        result += [f"held_{end}_card_hz = {value_of(held, 'cutoff_hz'):.6g}", f"held_{end}_scale = {held_scale:.6g}"]
+    return result
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m akitune.card")
     parser.add_argument("bench", help="deck to run behind the scaled header")
+    parser.add_argument("--margin", action="append", default=[],
+                        help="also print the least VDS - VDSAT under this instance path, repeatable")
+    parser.add_argument("--held", action="store_true",
+                        help="search at the corner, then hold the code at -40 and 125 C on the card")
     args = parser.parse_args(argv)
     try:
-        printed = run(args.bench)
+        printed = run_held(args.bench) if args.held else run(args.bench, margins=args.margin)
     except (OSError, subprocess.TimeoutExpired, spice.SpiceError) as error:
         print(f"card: {error}", file=sys.stderr)
         return 1

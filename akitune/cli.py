@@ -6,7 +6,7 @@ import argparse
 import sys
 from pathlib import Path
 
-from . import bench, compare, fit, netlist, report, size, spice
+from . import bench, compare, fit, netlist, report, size, spice, trim
 from . import spec as specification
 
 LIMITS = Path("signoff") / "gmc_lpf.limits.toml"
@@ -14,6 +14,9 @@ CARDS  = Path("design") / "cards" / "sky130_level1.spice"
 SPEC   = Path("specs") / "gmc_lpf.toml"
 SIZES  = Path("design") / "gmc_lpf" / "sizes.json"
 REPORT = Path("design") / "gmc_lpf" / "sizing.md"
+PLAN   = Path("design") / "gmc_lpf" / "trim.md"
+AC     = Path("benches") / "ac.sp"
+AC_CELLS = Path("benches") / "ac_cells.sp"
 
 
 def _corners(root, names=None):
@@ -80,10 +83,12 @@ def _size(args):
     cards = fit.read_cards(root / CARDS)
     sizes, hand = size.size(spec, cards, _core_runner(root, spec))
     size.check_netlistable(sizes)
+    committed = netlist.load(root / SIZES) if (root / SIZES).is_file() or args.check else {}
     if args.check:
         rebuilt = root / "build" / "size" / SIZES.name
         size.write(sizes, rebuilt)
-        found = size.differences(netlist.load(root / SIZES), sizes)
+        found = size.differences({key: value for key, value in committed.items() if key not in trim.PLAN_KEYS},
+                                 sizes)
         for line in found:
             print(f"akitune size: {line}")
         if found:
@@ -91,15 +96,55 @@ def _size(args):
             return 1
         print(f"akitune size: {SIZES} agrees with the sizes rebuilt from {args.spec} within 0.1 %")
         return 0
-    size.write(sizes, root / SIZES)
+    size.write({**sizes, **trim.planned(committed)}, root / SIZES)
     print(f"akitune size: wrote {SIZES}")
+    written = netlist.load(root / SIZES)
     for cell in netlist.TOPOLOGY:
-        if cell in sizes:
+        if cell in written:
             netlist.write(root / SIZES, cell, root / "netlist" / f"{cell}.spice")
     runs = report.simulate_all(root, spec, sizes, root / "build" / "size", jobs=args.jobs)
     noise = report.noise_estimate(spec, sizes, cards, hand)
     (root / REPORT).write_text(report.render(spec, sizes, hand, runs, noise, cards))
     print(f"akitune size: wrote {REPORT} from {len(runs) * 3} ngspice runs")
+    return 0
+
+
+def _plan(args):
+    root = Path(args.root)
+    spec = specification.load(root / args.spec, root)
+    sizes = netlist.load(root / SIZES)
+    build = root / "build" / "plan"
+    committed = trim.committed_wiring(sizes)
+    measured, runs = {}, 0
+    if args.extracted:
+        measured, runs = trim.wiring(root, spec, sizes, root / args.extracted, build / "wiring", jobs=args.jobs)
+    wired = committed if args.check or not measured else measured
+    planned, figures = trim.plan(root, spec, sizes, build, jobs=args.jobs, wired=wired)
+    figures["runs"] += runs
+    deck = trim.ac_deck(spec, planned["trim_plan"]["reset"])
+    cells = trim.cells_deck(spec, planned["trim_plan"]["reset"], planned)
+    if args.check:
+        found = size.differences(trim.planned(sizes), trim.planned(planned))
+        for path, text in ((AC, deck), (AC_CELLS, cells)):
+            if not (root / path).is_file() or (root / path).read_text() != text:
+                found.append(f"{path} differs from the deck that akitune.trim writes")
+        if measured:
+            found += trim.wiring_differences(committed, measured)
+        for line in found:
+            print(f"akitune plan: {line}")
+        if found:
+            print(f"akitune plan: the committed plan differs from the rebuilt one; run akitune plan and commit it")
+            return 1
+        print(f"akitune plan: the trim array, predicted codes, {AC} and {AC_CELLS} agree with a new plan "
+              f"({figures['runs']} ngspice runs)")
+        return 0
+    size.write(planned, root / SIZES)
+    for cell in ("gmc_trim_array", "gmc_lpf"):
+        netlist.write(root / SIZES, cell, root / "netlist" / f"{cell}.spice")
+    (root / PLAN).write_text(trim.render(spec, planned, figures))
+    (root / AC).write_text(deck)
+    (root / AC_CELLS).write_text(cells)
+    print(f"akitune plan: wrote {SIZES}, {PLAN}, {AC} and {AC_CELLS} from {figures['runs']} ngspice runs")
     return 0
 
 
@@ -125,15 +170,20 @@ def main(argv=None):
     sized = commands.add_parser("size", help="size every cell from the spec and write the sizing report")
     sized.add_argument("--spec", default=str(SPEC))
     sized.add_argument("--check", action="store_true", help="rebuild sizes.json and compare with the committed one")
+    planned = commands.add_parser("plan", help="size the trim array, predict the codes and write the ac bench")
+    planned.add_argument("--spec", default=str(SPEC))
+    planned.add_argument("--check", action="store_true", help="plan again and compare with the committed plan")
+    planned.add_argument("--extracted", default=None,
+                         help="folder of the drawn cells' extracted netlists, whose wiring the codes then cover")
     compared = commands.add_parser("compare", help="hand predictions beside ngspice, with tolerances")
     compared.add_argument("--corners", default=None, help="comma-separated corner names (default: all)")
     args = parser.parse_args(argv)
     try:
         if args.command == "netlist":
             return netlist.main([args.sizes, args.cell, args.out])
-        return {"bench": _bench, "fit": _fit, "size": _size, "compare": _compare}[args.command](args)
+        return {"bench": _bench, "fit": _fit, "size": _size, "plan": _plan, "compare": _compare}[args.command](args)
     except (spice.SpiceError, netlist.SizesError, bench.margin.MarginError, fit.FitError,
-            compare.CompareError, specification.SpecError, size.SizeError, report.ReportError,
+            compare.CompareError, specification.SpecError, size.SizeError, report.ReportError, trim.TrimError,
             OSError) as error:
         print(f"akitune {args.command}: {error}", file=sys.stderr)
         return 1

@@ -8,12 +8,13 @@ import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
-from . import bench, fit, models, netlist, size, spice
+from . import bench, fit, models, netlist, size, spice, trim
 
 DECKS      = Path("benches") / "compare"
 TOLERANCES = Path("tests") / "cases" / "compare" / "tolerances.toml"
 PENDING    = Path("signoff") / "pending"
 SIZES      = Path("design") / "gmc_lpf" / "sizes.json"
+AC         = Path("benches") / "ac.sp"
 PREFIX     = "akitune:compare:"
 CELL       = "gmc_transconductor"
 
@@ -63,15 +64,23 @@ class Row:
                 f"error {_error_text(self)} against {_bound_text(self)}")
 
 
+# Absolute bounds print in milli-units, but a count such as a trim code as it is
+COUNTS = ("code",)
+
+
 def _error_text(row):
     if row.tolerance.kind == "relative":
         return f"{100 * row.error:+.1f} %"
+    if row.unit in COUNTS:
+        return f"{row.error:+g} {row.unit}"
     return f"{1000 * row.error:+.0f} m{row.unit}"
 
 
 def _bound_text(row):
     if row.tolerance.kind == "relative":
         return f"{100 * row.tolerance.bound:g} %"
+    if row.unit in COUNTS:
+        return f"{row.tolerance.bound:g} {row.unit}"
     return f"{1000 * row.tolerance.bound:g} m{row.unit}"
 
 
@@ -348,10 +357,24 @@ def core_current(root, cards, corner, folder):
     return [("core_current", "uA", 1e6 * predicted, result.values["core_ua"])]
 
 
+def trim_search(root, cards, corner, folder):
+    """The planner's code and cutoff beside the ac bench's search at the middle load."""
+    root = Path(root)
+    plan = netlist.load(root / SIZES).get("trim_plan")
+    if not plan or corner.name not in plan.get("code", {}) or corner.name not in plan.get("cutoff_hz", {}):
+        raise CompareError(f"{SIZES} holds no planned code and cutoff for {corner.name}; run akitune plan")
+    body = trim.deck_body(root, (root / AC).read_text())
+    values = spice.run(body, folder, corner, want=("trim_code", "cutoff_hz")).values
+    return [("trim_code", "code", plan["code"][corner.name], values["trim_code"]),
+            ("trim_cutoff", "Hz", plan["cutoff_hz"][corner.name], values["cutoff_hz"])]
+
+
 CIRCUITS = {"device_gm": device_gm, "cs_gain": cs_gain, "cascode_rout": cascode_rout,
-            "pair_range": pair_range, "cell_gm": cell_gm, "core_current": core_current}
+            "pair_range": pair_range, "cell_gm": cell_gm, "core_current": core_current,
+            "trim_search": trim_search}
 QUANTITIES = ("device_gm_nfet", "device_gm_pfet", "cs_gain", "cascode_rout", "pair_input_low",
-              "pair_input_high", "pair_output_low", "pair_output_high", "cell_gm", "core_current")
+              "pair_input_high", "pair_output_low", "pair_output_high", "cell_gm", "core_current",
+              "trim_code", "trim_cutoff")
 
 
 # ----------------------------------------------------------------------------

@@ -5,6 +5,7 @@
 import argparse
 import copy
 import io
+import re
 import sys
 from pathlib import Path
 
@@ -78,13 +79,22 @@ def _instance_name(name):
     return name[1:] if name.lower().startswith("x") else name
 
 
-def cell_module(sizes, cell):
-    if cell not in netlist.TOPOLOGY:
-        raise WriterError(f"no topology for cell {cell!r}")
+def _ports(sizes, cell):
     table = sizes.get(cell)
     ports = table.get("ports") if isinstance(table, dict) else None
     if not isinstance(ports, list) or not ports or not all(isinstance(port, str) for port in ports):
         raise WriterError(f"sizes.json has no port list for {cell}")
+    return ports
+
+
+def cell_module(sizes, cell, built=None):
+    """The Hdl21 module of a cell, with the modules of its child cells in built."""
+    if cell not in netlist.TOPOLOGY:
+        raise WriterError(f"no topology for cell {cell!r}")
+    built = {} if built is None else built
+    if cell in built:
+        return built[cell]
+    ports = _ports(sizes, cell)
 
     module = h.Module(name=cell)
     signals = {}
@@ -99,8 +109,20 @@ def cell_module(sizes, cell):
         signal(port)
 
     # Instances
-    for name, role, nodes in netlist.TOPOLOGY[cell]:
+    for name, role, nodes, copies in netlist.entries(cell):
         where = f"{cell}.{role}"
+
+        if role.startswith(netlist.CELL):
+            child = role[len(netlist.CELL):]
+            child_ports = _ports(sizes, child)
+            if len(nodes) != len(child_ports):
+                raise WriterError(f"{cell}.{name}: {len(nodes)} nodes for the "
+                                  f"{len(child_ports)} ports of {child}")
+            child_module = cell_module(sizes, child, built)
+            connections = {port: signal(node) for port, node in zip(child_ports, nodes)}
+            module.add(child_module()(**connections), name=_instance_name(name))
+            continue
+
         sized = netlist.device(sizes, cell, role)
         model = sized["model"]
         fields = set(sized) - {"model"}
@@ -117,19 +139,34 @@ def cell_module(sizes, cell):
 
         elif fields == {"w", "l", "m"}:
             kit = kit_module(model, KitParams, nodes, where)
-            call = kit(KitParams(w=sized["w"], l=sized["l"], m=sized["m"]))
+            call = kit(KitParams(w=sized["w"], l=sized["l"], m=sized["m"] * copies))
             connections = {port.name: signal(node) for port, node in zip(kit.port_list, nodes)}
             module.add(call(**connections), name=_instance_name(name))
 
         else:
             raise WriterError(f"{where}: no Hdl21 form for a device with {', '.join(sorted(fields))}")
 
+    built[cell] = module
     return module
 
 
 # ----------------------------------------------------------------------------
 # Writing
 # ----------------------------------------------------------------------------
+
+SUBCKT = re.compile(r"^\.SUBCKT\s+(\S+).*?^\.ENDS\b[^\n]*\n?", re.M | re.S | re.I)
+
+
+def own_subcircuit(written, cell):
+    # Hdl21 writes the child cells ahead of their parent. Only the cell's own
+    # subcircuit is kept, because the plain writer and the benches give every
+    # cell a file of its own.
+    blocks = list(SUBCKT.finditer(written))
+    own = [block for block in blocks if block[1] == cell]
+    if len(own) != 1:
+        raise WriterError(f"Hdl21 wrote {len(own)} subcircuits named {cell}")
+    return written[:blocks[0].start()] + own[0][0]
+
 
 def text(sizes, cell, out_name):
     buffer = io.StringIO()
@@ -140,7 +177,7 @@ def text(sizes, cell, out_name):
         "* " + "=" * 76,
         "",
     ]
-    return "\n".join(banner) + "\n" + buffer.getvalue()
+    return "\n".join(banner) + "\n" + own_subcircuit(buffer.getvalue(), cell)
 
 
 def main(argv=None):

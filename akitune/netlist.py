@@ -62,8 +62,53 @@ TOPOLOGY = {
     ],
 }
 
+BITS = 4
+
+
+def _trim_array():
+    """Fixed and switched capacitors of both integrators.
+
+    C2's bit k is 2^k units on each side of node Y, C1's twice that on node
+    X, each unit a grounded MIM behind an NMOS switch to vss. The fixed
+    parts float between the sides, split in two halves of opposite plate
+    orientation, and keep a grounded part on every side. A MIM's top plate
+    is its first node.
+    """
+    entries = [("xc1a", "c1_float", ["xp", "xn"]), ("xc1b", "c1_float", ["xn", "xp"]),
+               ("xc2a", "c2_float", ["yp", "yn"]), ("xc2b", "c2_float", ["yn", "yp"])]
+    for node in ("xp", "xn", "yp", "yn"):
+        entries.append((f"xg{node}", "ground", [node, "vss"]))
+    for bit in range(BITS):
+        for node, share in (("x", 2), ("y", 1)):
+            for side in ("p", "n"):
+                plate = f"u{node}{bit}{side}"
+                copies = share * 2 ** bit
+                entries.append((f"xc{node}{bit}{side}", "unit", [f"{node}{side}", plate], copies))
+                entries.append((f"xs{node}{bit}{side}", "switch", [plate, f"trim{bit}", "vss", "vss"], copies))
+    return entries
+
+
+TOPOLOGY["gmc_trim_array"] = _trim_array()
+
+# The whole filter. Gm_in and Gm_fb drive node X (C1), Gm_f and Gm_d drive
+# node Y (C2), and Gm_d is wired as a resistor. Every cell gives
+# i_diff = +Gm v_diff, so Gm_fb and Gm_d take node Y's sides crossed.
+TOPOLOGY["gmc_lpf"] = [
+    ("xgin",  "cell:gmc_transconductor", ["inp", "inn", "xp", "xn", "vcmfbx", "vbp", "vbn", "vdd", "vss"]),
+    ("xgfb",  "cell:gmc_transconductor", ["outn", "outp", "xp", "xn", "vcmfbx", "vbp", "vbn", "vdd", "vss"]),
+    ("xgf",   "cell:gmc_transconductor", ["xp", "xn", "outp", "outn", "vcmfby", "vbp", "vbn", "vdd", "vss"]),
+    ("xgd",   "cell:gmc_transconductor", ["outn", "outp", "outp", "outn", "vcmfby", "vbp", "vbn", "vdd", "vss"]),
+    ("xcmx",  "cell:gmc_cmfb",           ["xp", "xn", "vcm", "vcmfbx", "vbn", "vbp", "vdd", "vss"]),
+    ("xcmy",  "cell:gmc_cmfb",           ["outp", "outn", "vcm", "vcmfby", "vbn", "vbp", "vdd", "vss"]),
+    ("xbias", "cell:gmc_bias",           ["vbn", "vbp", "vdd", "vss"]),
+    ("xvcm",  "cell:gmc_vcm",            ["vcm", "vdd", "vss"]),
+    ("xtrim", "cell:gmc_trim_array",     ["xp", "xn", "outp", "outn", "trim0", "trim1", "trim2", "trim3", "vss"]),
+]
+
 KIT_MOS = ("sky130_fd_pr__nfet_01v8", "sky130_fd_pr__pfet_01v8")
 KIT_RES = ("sky130_fd_pr__res_xhigh_po_1p41", "sky130_fd_pr__res_xhigh_po_0p69")
+KIT_CAP = ("sky130_fd_pr__cap_mim_m3_1",)
+CELL    = "cell:"
 
 
 class SizesError(Exception):
@@ -109,7 +154,7 @@ def device(sizes, cell, role):
     if not isinstance(table, dict):
         raise SizesError(f"sizes.json has no {where}")
     model = table.get("model")
-    if model in KIT_MOS:
+    if model in KIT_MOS or model in KIT_CAP:
         return {"model": model, "w": _positive(table, "w", where), "l": _positive(table, "l", where),
                 "m": int(_positive(table, "m", where, whole=True))}
     if model in KIT_RES:
@@ -126,16 +171,32 @@ def _number(value):
     return f"{value:.6g}"
 
 
-def lines(sizes, cell):
+def entries(cell):
+    """(instance, role, nodes, copies) of a cell; copies multiplies the sized m."""
     if cell not in TOPOLOGY:
         raise SizesError(f"no topology for cell {cell!r}")
-    ports = _cell(sizes, cell).get("ports")
-    if not isinstance(ports, list) or not ports:
+    return [(*entry, 1) if len(entry) == 3 else tuple(entry) for entry in TOPOLOGY[cell]]
+
+
+def ports(sizes, cell):
+    found = _cell(sizes, cell).get("ports")
+    if not isinstance(found, list) or not found or not all(isinstance(port, str) for port in found):
         raise SizesError(f"sizes.json has no port list for {cell}")
+    return found
+
+
+def lines(sizes, cell):
     body = []
-    for name, role, nodes in TOPOLOGY[cell]:
+    for name, role, nodes, copies in entries(cell):
+        if role.startswith(CELL):
+            child = role[len(CELL):]
+            if len(nodes) != len(ports(sizes, child)):
+                raise SizesError(f"{cell}.{name}: {len(nodes)} nodes for the {len(ports(sizes, child))} ports of {child}")
+            body.append(f"{name} {' '.join(nodes)} {child}")
+            continue
         sized = device(sizes, cell, role)
-        if ("segments" in sized) != (len(nodes) == 3):
+        wanted = 3 if "segments" in sized else 2 if sized["model"] in KIT_CAP else 4
+        if len(nodes) != wanted:
             raise SizesError(f"{cell}.{role}: model {sized['model']} does not fit the instance {name}")
         if "segments" in sized:
             count = sized["segments"]
@@ -145,8 +206,8 @@ def lines(sizes, cell):
                             f"l={_number(sized['l'])}")
         else:
             body.append(f"{name} {' '.join(nodes)} {sized['model']} w={_number(sized['w'])} "
-                        f"l={_number(sized['l'])} m={sized['m']}")
-    return [f".subckt {cell} {' '.join(ports)}", *body, f".ends {cell}"]
+                        f"l={_number(sized['l'])} m={sized['m'] * copies}")
+    return [f".subckt {cell} {' '.join(ports(sizes, cell))}", *body, f".ends {cell}"]
 
 
 def write(sizes_path, cell, out_path):

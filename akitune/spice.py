@@ -111,7 +111,7 @@ def kit(limits_path):
 # Model library
 # ----------------------------------------------------------------------------
 
-def model_lines(corner, pdk_root=None, kit="sky130", res_scale=1.0, folder=None):
+def model_lines(corner, pdk_root=None, kit="sky130", res_scale=1.0, folder=None, seed=None):
     """Include lines of the kit's models at a corner.
 
     res_scale multiplies the sheet resistance of res_xhigh_po, through a copy
@@ -141,11 +141,13 @@ def model_lines(corner, pdk_root=None, kit="sky130", res_scale=1.0, folder=None)
     swaps   = {"parameters_res_nom":       f"parameters_res_{nominal[corner.res]}",
                "parameters_cap_nom":       f"parameters_cap_{nominal[corner.cap]}",
                "res_typical__cap_typical": f"res_{legacy[corner.res]}__cap_{legacy[corner.cap]}"}
-    lines = []
+    lines = [] if seed is None else [f".option seed={seed}"]
     for line in section[1].splitlines():
         line = line.strip()
         if not line or line.startswith("*"):
             continue
+        if seed is not None and line.lower().replace(" ", "") == ".parammc_mm_switch=0":
+            line = ".param MC_MM_SWITCH=1"
         if line.lower().startswith(".include"):
             name = line.split(None, 1)[1].strip().strip("\"'")
             for old, new in swaps.items():
@@ -288,7 +290,7 @@ def _values(log, want, log_path):
 
 
 def run(body, folder, corner, *, params=None, want=(), limits=Limits(), models=True, kit="sky130",
-        res_scale=1.0, check_models=False):
+        res_scale=1.0, check_models=False, seed=None):
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     params = dict(params or {})
@@ -297,7 +299,7 @@ def run(body, folder, corner, *, params=None, want=(), limits=Limits(), models=T
     # Deck and init file
     # The last .param wins, so the corner's come after the deck's own defaults
     deck = [f"akitune bench at {corner.name}"]
-    deck += model_lines(corner, kit=kit, res_scale=res_scale, folder=folder) if models else []
+    deck += model_lines(corner, kit=kit, res_scale=res_scale, folder=folder, seed=seed) if models else []
     deck += [f".temp {corner.temp:g}",
              f".options itl1={limits.dc_iterations} itl2={limits.dc_iterations} "
              f"itl4={limits.step_iterations}", body.strip()]
@@ -328,6 +330,6 @@ def run(body, folder, corner, *, params=None, want=(), limits=Limits(), models=T
 
 
 def run_all(function, tasks, jobs=None):
-    """function(task) for every task, on as many threads as cores; each must use its own folder."""
-    with ThreadPoolExecutor(max_workers=jobs or os.cpu_count() or 1) as pool:
+    """function(task) for every task, on as many threads as usable cores; each must use its own folder."""
+    with ThreadPoolExecutor(max_workers=jobs or len(os.sched_getaffinity(0)) or 1) as pool:
         return list(pool.map(function, tasks))

@@ -1,9 +1,9 @@
 * cmfb.sp   common-mode loop of one filter node
 * ============================================================================
 * Two transconductors drive the node, their inputs at the drawn Vcm, and the
-* CMFB amplifier drives their loads. The capacitors are the node's
-* common-mode load per side for trim code 'code' on node X (node=0, C1,
-* two units a bit) or node Y (node=1, C2 and the ADC load cload). The loop
+* CMFB amplifier drives their loads. The node carries the drawn trim array
+* at code 'code', its C1 side on node X (node=0) or its C2 side and the ADC
+* load cload on node Y (node=1); the other side hangs on 1 TOhm. The loop
 * is broken at the amplifier's sense inputs: 1 TH closes it at DC, and the
 * test signal comes in through 1 F. On node X the first cell is Gm_in, whose
 * inputs sit at vin_cm when it is set and at the drawn vcm otherwise. The
@@ -15,11 +15,9 @@
 .include ../netlist/gmc_cmfb.spice
 .include ../netlist/gmc_bias.spice
 .include ../netlist/gmc_vcm.spice
+.include ../netlist/gmc_trim_array.spice
 
 .param node=0 code=0 cload=0.5p vin_cm=0
-.param cground=1.2p cunit=147f mim=2f
-.param cswitched={max(code*cunit*(2-node), 1f)}
-.param wground={sqrt(cground/mim)-0.15} wswitched={sqrt(cswitched/mim)-0.15}
 
 * supply, bias and reference
 vdd      vdd   0     {vdd}
@@ -37,11 +35,16 @@ cfbp     fbp   vcm   1
 cfbn     fbn   vcm   1
 xcmfb    sensep sensen vcm vcmfb vbn   vbp   vdd   0     gmc_cmfb
 
-* common-mode load per side
-xcgp     outp  0     sky130_fd_pr__cap_mim_m3_1  w={wground}   l={wground}
-xcgn     outn  0     sky130_fd_pr__cap_mim_m3_1  w={wground}   l={wground}
-xcsp     outp  0     sky130_fd_pr__cap_mim_m3_1  w={wswitched} l={wswitched}
-xcsn     outn  0     sky130_fd_pr__cap_mim_m3_1  w={wswitched} l={wswitched}
+* the node's capacitors: the trim array at the code, and the ADC load on Y
+vt0      t0    0     {vdd*(code - 2*floor(code/2))}
+vt1      t1    0     {vdd*(floor(code/2) - 2*floor(code/4))}
+vt2      t2    0     {vdd*(floor(code/4) - 2*floor(code/8))}
+vt3      t3    0     {vdd*floor(code/8)}
+xtrim    axp   axn   ayp   ayn   t0    t1    t2    t3    0     gmc_trim_array
+rxp      outp  axp   {ternary_fcn(node > 0.5, 1e12, 1e-3)}
+rxn      outn  axn   {ternary_fcn(node > 0.5, 1e12, 1e-3)}
+ryp      outp  ayp   {ternary_fcn(node > 0.5, 1e-3, 1e12)}
+ryn      outn  ayn   {ternary_fcn(node > 0.5, 1e-3, 1e12)}
 clp      outp  0     {node*cload}
 cln      outn  0     {node*cload}
 

@@ -60,18 +60,27 @@ The findings of the first review are listed in the table below.
      - Rows with samples were judged at tt only.
      - serious
      - The locked limits write cutoff, Q, gain and THD at nine corners and over 30 samples.
-     - Needs the ac and tran benches: ``gmc_lpf:spec:cutoff`` and the other locked rows.
+     - The ac bench runs every corner and 30 samples at tt_27, each sample trimmed by its own
+       search (``signoff run signoff/gmc_lpf.toml``, schematic): cutoff 1.0024 to 1.0252
+       MHz at the corners and 0.9786 to 1.0184 MHz over the samples. The rows stay listed until
+       the block is drawn (``gmc_lpf:spec:cutoff`` and the others). THD needs the tran bench:
+       ``gmc_lpf:spec:thd``.
    * - 5
      - One unit array on both capacitors moves Q from 0.63 to 0.76.
      - serious
      - C1's bits and fixed part twice C2's.
-     - Needs the trim array: ``akitune:cell:gmc_trim_array``.
+     - ``netlist/gmc_trim_array.spice`` gives C1 2, 4, 8 and 16 units a side and C2 1, 2, 4
+       and 8. Q over the corners after trim is 0.682 to 0.716 on the schematic and 0.690 to
+       0.720 with the extracted cells (row ``q_cells``), and ``design/gmc_lpf/trim.md``,
+       section 4, gives it at codes 0 and 15 at both load ends.
    * - 6
      - ngspice leaves out the resistor's temperature coefficient.
      - serious
      - Affected figures are given both ways.
      - For this cell the 2.6 times current is simulated in ``sat_margin_hot``. The block's
-       runs with the card's values: ``akitune:case:card_current_filter``.
+       op and ac benches run again with the card's values through ``akitune.card``: project
+       rows ``supply_current_card``, ``headroom_card``, ``gain_card`` and ``q_card``. The
+       tran bench is not built: ``gmc_lpf:spec:thd``.
    * - 7
      - mult= and mf= are ignored by ngspice.
      - serious
@@ -82,19 +91,23 @@ The findings of the first review are listed in the table below.
      - THD and PSRR rows would run at the reset code.
      - moderate
      - The code search runs first in every after-trim bench.
-     - Needs the benches: ``gmc_lpf:spec:thd`` and ``akitune:spec:psrr``.
+     - ``akitune.trim`` writes the search as one control loop, which ``benches/ac.sp`` runs
+       first. ``tests/test_trim.py`` checks it against a sweep of all 16 codes at tt_27, ff_125
+       and ss_m40. The tran and psrr benches must include it: ``gmc_lpf:spec:thd`` and
+       ``akitune:spec:psrr``.
    * - 9
      - A halved degeneration resistor cannot fail THD.
      - moderate
      - The fault names the Gm row and, later, the cutoff row.
-     - Fault ``degeneration_halved`` fails ``spec:gm_cell`` (hand estimate 26.2 uS). The
-       cutoff entry needs the ac bench: ``akitune:fault:degeneration_cutoff``.
+     - Fault ``degeneration_halved`` fails ``spec:gm_cell`` (hand estimate 26.2 uS), and
+       fault ``degeneration_halved_cutoff`` fails ``spec:cutoff`` (1.424 MHz at ff_125 with
+       code 15, ``signoff sim`` on the patched netlist).
    * - 10
      - A dead bias passes the supply row.
      - moderate
      - DC start-up, core-current window and a startup bench.
-     - Needs the bias cell: ``akitune:cell:gmc_bias``, ``akitune:bench:startup``,
-       ``akitune:fault:startup_removed``.
+     - Row ``core_current`` at every corner, row ``startup`` after a fast and a slow ramp, and
+       fault ``startup_removed``, which fails ``spec:startup``.
    * - 11
      - The noise stretch row is out of reach at C2 = 2 pF.
      - moderate
@@ -105,7 +118,8 @@ The findings of the first review are listed in the table below.
      - CMFB phase margin against the trim code was not checked.
      - note
      - Simulated at codes 0 and 15 with the CMFB cell.
-     - ``akitune:cell:gmc_cmfb``.
+     - Row ``cmfb_phase`` at both codes of the drawn trim array, both load ends and every
+       corner (design review table, finding 16).
 
 3. Second review
 ================
@@ -126,33 +140,37 @@ it is named.
    * - 12
      - The output is C2 itself, and an ADC of about 1 pF a side raises Q to 0.80.
      - serious
-     - Not built yet. The ac and tran benches must load each output with a stated ADC range a
-       side, take its middle value out of C2's fixed part, and meet Q and cutoff at both ends,
-       or the block gets a buffer.
-     - ``akitune:case:adc_load``.
+     - The benches load each output with 0.5 to 1 pF a side, and the planner takes the middle
+       value out of C2's fixed part.
+     - Rows ``cutoff_ends`` (0.9993 to 1.0285 MHz) and ``q_ends`` (0.653 to 0.735) at both load
+       ends and both input common-mode ends, on the schematic. The tran bench must load the
+       same range: ``gmc_lpf:spec:thd``.
    * - 13
      - With the card's coefficient the hot current is 2.6 times tt, and the window closes.
      - serious
      - The cell is sized for it at 1.8 V.
      - Row ``sat_margin_hot`` at ff_125 with 1.7 and 2.6 times the bias current (79 mV least).
-       The block's op, ac and tran at ff_125 with res_xhigh_po scaled by 0.80:
-       ``akitune:case:card_current_filter``.
+       The block's op and ac at ff_125 with res_xhigh_po scaled by 0.80: rows
+       ``supply_current_card`` (155.8 uA), ``headroom_card`` (71.9 mV), ``gain_card``
+       (-0.045 dB) and ``q_card`` (0.714), on the schematic.
+       The tran bench is not built: ``gmc_lpf:spec:thd``.
    * - 14
      - No cell supplies Vcm, and a 0.9 V input would starve the tails.
      - serious
      - The drawn reference ``gmc_vcm`` (an 8/13 divider) gives vcm on a pin, and the sizing
-       report states the window and the input range at every corner both ways. The datasheet
-       that states them for the user comes with the top block.
+       report states the window and the input range at every corner both ways, and the
+       datasheet (``design/gmc_lpf/datasheet.md``, sections 2 and 3) states them for the user.
      - Rows ``gm_input_cm`` and ``sat_margin_input_cm`` (the cell on ideal bias), and
        ``input_cm_margin`` and ``input_cm_error`` on a node with the drawn bias and reference.
-       ``akitune:case:vcm_source`` (datasheet).
    * - 15
      - Each temperature gets its own trim code, so drift after one trim is never measured.
      - serious
-     - Not built yet. The ac bench must also give the cutoff at -40 and 125 C with the 27 C code
-       held, with and without the card's coefficients, and the datasheet must say that
-       +-3 % needs a new search at each temperature.
-     - ``akitune:case:held_trim_drift``.
+     - The ac bench holds the 27 C code at -40 and 125 C, and ``akitune.card --held`` runs it
+       again with the card's coefficients. The datasheet (section 5) says that +-3 % needs a
+       new search at each temperature.
+     - Rows ``cutoff_held_cold`` and ``cutoff_held_hot``: 1.0024 to 1.0252 MHz. The stretch
+       rows with the card's coefficient miss (0.860 and 1.302 MHz):
+       ``akitune:spec:held_card_cold`` and ``akitune:spec:held_card_hot``.
 
 4. Review of the changed plan
 =============================
@@ -174,32 +192,38 @@ The findings of the review of the changed plan (findings 16 to 22) are listed in
      - serious
      - Each fixed capacitor keeps a grounded part of 1.2 pF per side, and the CMFB pairs are
        degenerated for 70 degrees by hand at that load.
-     - Row ``cmfb_phase`` at both nodes, codes 0 and 15 and both load ends: 66.2 degrees least
-       (ff_m40, node X, code 0) in ``signoff sim signoff/gmc_lpf.toml cmfb --schematic``. The
-       grounded parts are drawn with the trim array: ``akitune:cell:gmc_trim_array``.
+     - Row ``cmfb_phase`` at both nodes, codes 0 and 15 and both load ends, on the extracted
+       cells and the drawn trim array: 66.8 degrees least (ff_m40, node X, code 0, ``signoff run
+       signoff/gmc_lpf.toml``). The planner lowered the drawn grounded part to 0.96 pF a side,
+       because the cells' own capacitance to ground makes up the rest.
    * - 17
      - Twice C2's fixed part leaves C1 short, and Q rises to 0.80.
      - serious
      - The node totals are held at 2:1 with the load and parasitics; the sizing report gives
        each cell's input and output capacitance per side for the planner.
-     - Needs the trim planner: ``akitune:case:adc_load``.
+     - ``akitune plan`` sets C1's floating part from C1_fixed = 2 (C2_fixed + L_mid + P_Y) - P_X
+       and then widens it until Q over the end codes centres on 0.7071. ``tests/test_trim.py``
+       checks the formula against a hand value (2.74 pF). Q after trim: 0.682 to 0.716.
    * - 18
      - The input range fails the gain row at the card current (tail 40 mV out at 0.9 V).
      - serious
      - The sizing report computes the input range with both currents. The tails became four
        3/2 units per side and the input devices 8/4 twice, so a 0.9 V input keeps 65 mV.
-     - Rows ``input_cm_margin`` and ``input_cm_error`` at 0.9 and 1.25 V. The filter's rows with
-       the card's resistance: ``akitune:case:card_current_filter``.
+     - Rows ``input_cm_margin`` and ``input_cm_error`` at 0.9 and 1.25 V. The filter at the
+       card's resistance and both input ends: rows ``headroom_card`` (71.9 mV least at 0.9 V)
+       and ``gain_card`` (-0.045 dB), on the schematic.
    * - 19
      - The cutoff row at the card resistance cannot be met at 4 bits.
      - moderate
      - Printed as the 4-bit miss by the filter's benches.
-     - ``akitune:case:card_current_filter``.
+     - Stretch row ``cutoff_card``: 1.226 MHz at ff_125 with res_xhigh_po at 0.80
+       (``akitune:spec:cutoff_card``). The trim report gives the card's spread and the bits it
+       would need.
    * - 20
      - The Q claim of +-3 % over the load held only at tt.
      - moderate
      - The planner prints Q at both codes and load ends.
-     - ``akitune:case:adc_load``.
+     - ``design/gmc_lpf/trim.md``, section 4, and row ``q_ends`` at every corner.
    * - 21
      - The budget left out the Vcm reference and its pin's source resistance.
      - moderate
@@ -210,8 +234,8 @@ The findings of the review of the changed plan (findings 16 to 22) are listed in
      - The halved resistor raises Gm 1.42 times, not 1.6.
      - moderate
      - The fault names the cutoff at the ff corners and the cell's Gm row.
-     - Fault ``degeneration_halved`` on ``spec:gm_cell``. The cutoff entry needs the ac bench:
-       ``akitune:fault:degeneration_cutoff``.
+     - Fault ``degeneration_halved`` on ``spec:gm_cell``, and ``degeneration_halved_cutoff``
+       on ``spec:cutoff`` (1.424 MHz at ff_125).
    * - probe
      - Four of twelve cuts through the outer p-tap ring opened the resistor's compartment and
        none was caught.
@@ -225,7 +249,23 @@ The findings of the review of the changed plan (findings 16 to 22) are listed in
        row.
      - moderate
      - The fixed parts float, with a grounded part per side.
-     - Needs the trim array and the top layout: ``gmc_lpf:spec:area``.
+     - The drawn trim array takes 34,292 um2 and the drawn cells 59,891 um2 against 50,000, so
+       the row is at risk: ``gmc_lpf:spec:area``.
+   * - probe
+     - With the first drawn trim array extracted in place of its schematic, the cutoff fell by
+       10.5 % at the reset code and ss_m40 reached only 0.852 MHz at code 0. The array's wiring
+       added 2.56 pF, and the bottom-plate wiring of the off units held part of each unit on
+       the node at code 0.
+     - serious
+     - The array's top plates are contacted by narrow metal4 straps, which took its wiring to
+       1.40 pF. ``akitune plan`` takes each corner's offset at code 0 and scale of the unit from
+       the extractions of every drawn cell, and places the end codes for the filter with that
+       wiring and without it. Where C2's floating part would fall under two 3 um MIM, the
+       grounded part gives way (0.96 pF a side).
+     - Rows ``cutoff_cells`` (0.9825 to 1.0184 MHz) and ``q_cells`` (0.690 to 0.720) on the
+       extracted cells, and ``make check-plan``, which fails when a fresh extraction moves the
+       committed wiring by more than 5 % or 0.01 of scale. The top layout's wiring comes with
+       the next issue: ``akitune:cell:gmc_lpf``.
 
 5. Review of the cell plan
 ==========================
@@ -275,7 +315,8 @@ plan as section 1 of the cells' note (``design/gmc_lpf/cells.md``) now describes
        tail sizings were simulated first: 39.7 mV (six 3/4 units), 43.2 mV (eight 3/4 units)
        and 65.9 mV (eight 3/4 units with the wider input).
      - Rows ``input_cm_margin`` (65.5 mV least) and ``input_cm_error`` (9.4 mV least) at 0.9 and
-       1.25 V, schematic. The card's current at 0.9 V: ``akitune:case:card_current_filter``.
+       1.25 V, schematic. The card's current at 0.9 V in the whole filter: row
+       ``headroom_card``, 71.9 mV.
    * - C5
      - The CMFB offset consumed the window margin: 1 % of replica current moved the output
        common mode by 10 mV, and 40 samples gave 17.8 mV sigma.
@@ -309,7 +350,7 @@ plan as section 1 of the cells' note (``design/gmc_lpf/cells.md``) now describes
      - The Vcm pin's source resistance (99 to 200 kOhm) and its noise and supply ripple.
      - note
      - Stated in the sizing report; the datasheet states that the pin must be buffered.
-     - ``benches/vcm.sp`` ``source_kohm``. Datasheet: ``akitune:case:vcm_source``.
+     - ``benches/vcm.sp`` ``source_kohm``, and the datasheet's pin table (124 to 168 kOhm).
    * - C10
      - The replica and the loads sit in different cells, so no common centroid covers them.
      - note

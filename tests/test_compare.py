@@ -2,6 +2,7 @@
 # test_compare.py   hand predictions against ngspice
 # ============================================================================
 
+import json
 import shutil
 from pathlib import Path
 
@@ -236,3 +237,38 @@ def test_swapped_sense_gives_negative_gm(tmp_path):
     rows, _ = compare.compare(root, [TT_27], CARDS, tmp_path / "build")
     gm = next(one for one in rows if one.quantity == "cell_gm")
     assert gm.simulated < 0 and not gm.met
+
+
+# ----------------------------------------------------------------------------
+# Planner beside the search
+# ----------------------------------------------------------------------------
+
+CODE = compare.Tolerance("absolute", 1)
+
+
+@pytest.mark.parametrize("found, met", [(7, True), (5, True), (8, False), (4, False)])
+def test_code_one_off_is_met_and_two_off_missed(found, met):
+    one = compare.Row("trim_code", "tt_27", "code", 6, found, CODE)
+    assert one.met is met
+    assert compare._error_text(one) == f"{found - 6:+g} code"
+    assert compare._bound_text(one) == "1 code"
+
+
+def test_planner_without_codes_fails(tmp_path):
+    root = _copy(tmp_path)
+    path = root / "design" / "gmc_lpf" / "sizes.json"
+    table = json.loads(path.read_text())
+    del table["trim_plan"]["cutoff_hz"]["ff_125"]
+    path.write_text(json.dumps(table))
+    ff = spice.Corner("ff_125", "ff", 1.8, 125.0, "low", "low")
+    with pytest.raises(CompareError, match="no planned code and cutoff for ff_125"):
+        compare.trim_search(root, None, ff, tmp_path / "build")
+
+
+def test_planner_cutoff_beside_the_search_at_tt_27(tmp_path):
+    rows = compare.trim_search(ROOT, None, TT_27, tmp_path)
+    (code, _, planned_code, found_code), (cutoff, unit, planned, found) = rows
+    assert (code, cutoff, unit) == ("trim_code", "trim_cutoff", "Hz")
+    assert found_code == planned_code
+    # both are ngspice figures of the same netlist at the same code, so they agree closely
+    assert found == pytest.approx(planned, rel=0.01)

@@ -2,6 +2,7 @@
 # test_hdl21.py   Hdl21 back end against the plain writer
 # ============================================================================
 
+import json
 import re
 import subprocess
 import sys
@@ -13,16 +14,27 @@ from akitune import bench, hdl21_backend, netlist, spice
 from akitune.hdl21_backend import Hdl21Error
 from akitune.spice import Corner
 
-REPO   = Path(__file__).resolve().parents[1]
-SIZES  = REPO / "design" / "gmc_lpf" / "sizes.json"
-BENCH  = REPO / "benches" / "transconductor.sp"
-PYTHON = REPO / hdl21_backend.PYTHON
-WRITER = REPO / "akitune" / "hdl21_writer.py"
-CELL   = "gmc_transconductor"
-TT_27  = Corner("tt_27", "tt", 1.8, 27.0)
+REPO     = Path(__file__).resolve().parents[1]
+SIZES    = REPO / "design" / "gmc_lpf" / "sizes.json"
+BENCH    = REPO / "benches" / "transconductor.sp"
+AC_BENCH = REPO / "benches" / "ac.sp"
+PYTHON   = REPO / hdl21_backend.PYTHON
+WRITER   = REPO / "akitune" / "hdl21_writer.py"
+CELL     = "gmc_transconductor"
+TRIM     = "gmc_trim_array"
+FILTER   = "gmc_lpf"
+TT_27    = Corner("tt_27", "tt", 1.8, 27.0)
+
+# Child cells ahead of the filter, as the deck needs them
+FILTER_CELLS = ("gmc_transconductor", "gmc_cmfb", "gmc_bias", "gmc_vcm", TRIM, FILTER)
+BACKENDS     = ("plain", "hdl21")
 
 KIT_PREFIX = "sky130_fd_pr__"
 GM_REL     = 1e-3
+CUTOFF_REL = 1e-3
+MIM_REL    = 1e-2
+MIM_HZ     = 1e6
+LOAD       = "0.75p"
 
 
 def cells():
@@ -80,6 +92,23 @@ def read(text):
     return header, sorted(devices)
 
 
+def statement_of(text, name):
+    found = [statement for statement in statements(text) if statement.split()[0] == name]
+    assert len(found) == 1, f"{len(found)} statements for {name}"
+    return found[0]
+
+
+def sized_m(sizes, cell):
+    """The m that every sized instance of a cell must carry, copies included."""
+    expected = {}
+    for name, role, nodes, copies in netlist.entries(cell):
+        if not role.startswith(netlist.CELL):
+            sized = netlist.device(sizes, cell, role)
+            if "m" in sized:
+                expected[name] = sized["m"] * copies
+    return expected
+
+
 # ----------------------------------------------------------------------------
 # Both back ends
 # ----------------------------------------------------------------------------
@@ -110,6 +139,32 @@ def test_same_devices(written):
         assert hdl21[1] == plain[1], cell
 
 
+def test_every_cell_written():
+    assert {TRIM, FILTER} <= set(cells())
+
+
+def test_copies_multiply_m(written):
+    sizes = netlist.load(SIZES)
+    expected = sized_m(sizes, TRIM)
+    assert max(expected.values()) > 1, f"{TRIM} has no instance with copies"
+    for path in written(TRIM):
+        found = {name: dict(parameters)["m"] for name, model, nodes, parameters in read(path.read_text())[1]}
+        assert found == expected, path
+
+
+def test_filter_instances(written):
+    expected = sorted((name, role[len(netlist.CELL):], tuple(nodes), ())
+                      for name, role, nodes, copies in netlist.entries(FILTER))
+    assert all(role.startswith(netlist.CELL) for name, role, nodes, copies in netlist.entries(FILTER))
+    sizes = netlist.load(SIZES)
+    for path in written(FILTER):
+        header, devices = read(path.read_text())
+        assert header == (FILTER, tuple(netlist.ports(sizes, FILTER))), path
+        assert devices == expected, path
+        for name, child, nodes, parameters in devices:
+            assert len(nodes) == len(netlist.ports(sizes, child)), (path, name)
+
+
 def test_no_mult_or_mf(written):
     for cell in cells():
         for path in written(cell):
@@ -124,7 +179,7 @@ def test_kit_parameters_only(written):
                 if model.startswith(KIT_PREFIX):
                     assert keys <= {"w", "l", "m"}, (path, name)
                 else:
-                    assert "m" not in keys, (path, name)
+                    assert not keys, (path, name)
 
 
 # ----------------------------------------------------------------------------
@@ -155,6 +210,92 @@ def test_gm_agrees(written, tmp_path):
     print(f"Gm at tt_27: plain {gm['plain']:.6g} uS, Hdl21 {gm['hdl21']:.6g} uS")
     assert gm["plain"] > 1
     assert gm["hdl21"] == pytest.approx(gm["plain"], rel=GM_REL)
+
+
+def mim_pair():
+    """Names of two trim array MIMs of one size, at m=1 and m=8."""
+    sizes = netlist.load(SIZES)
+    expected = sized_m(sizes, TRIM)
+    by_size = {}
+    for name, role, nodes, copies in netlist.entries(TRIM):
+        sized = netlist.device(sizes, TRIM, role)
+        if sized["model"] in netlist.KIT_CAP:
+            by_size.setdefault((sized["w"], sized["l"], expected[name]), name)
+    for (width, length, m), name in by_size.items():
+        if m == 8 and (width, length, 1) in by_size:
+            return by_size[(width, length, 1)], name
+    pytest.fail(f"{TRIM} holds no MIM pair of one size at m=1 and m=8")
+
+
+@pytest.mark.parametrize("label", BACKENDS)
+def test_mim_multiplier(written, tmp_path, label):
+    # Each MIM statement is kept as the back end wrote it, inside a
+    # subcircuit whose ports are its two terminals.
+    text = written(TRIM)[BACKENDS.index(label)].read_text()
+    deck = []
+    for node, name in zip(("one", "eight"), mim_pair()):
+        statement = statement_of(text, name)
+        terminals = statement.split()[1:3]
+        deck += [f".subckt mim_{node} {' '.join(terminals)}", statement, ".ends",
+                 f"x{node} {node} 0 mim_{node}", f"i{node} 0 {node} dc 0 ac 1"]
+
+    # Capacitance from the AC voltage of a 1 A drive
+    deck += [".options rshunt=1e12", ".control", f"ac lin 1 {MIM_HZ:g} {MIM_HZ:g}",
+             f"let one_ff = 1e15/(2*pi*{MIM_HZ:g}*vm(one))",
+             f"let eight_ff = 1e15/(2*pi*{MIM_HZ:g}*vm(eight))",
+             "let mim_ratio = vm(one)/vm(eight)", "print one_ff eight_ff mim_ratio", ".endc"]
+    result = spice.run("\n".join(deck), tmp_path / label, TT_27, want=("one_ff", "eight_ff", "mim_ratio"))
+    values = result.values
+    print(f"{label} MIM at m=1 {values['one_ff']:.5g} fF, at m=8 {values['eight_ff']:.5g} fF, "
+          f"ratio {values['mim_ratio']:.5g}")
+    assert values["one_ff"] > 1
+    assert values["mim_ratio"] == pytest.approx(8, rel=MIM_REL)
+
+
+def starting_point():
+    """The .nodeset and rshunt lines of the AC bench."""
+    lines = [line.strip() for line in AC_BENCH.read_text().splitlines()
+             if re.match(r"\s*\.(nodeset|options\s+rshunt)\b", line, re.I)]
+    assert any(line.lower().startswith(".nodeset") for line in lines), f"{AC_BENCH.name} has no .nodeset"
+    assert any("rshunt" in line.lower() for line in lines), f"{AC_BENCH.name} sets no rshunt"
+    return lines
+
+
+def filter_body(paths):
+    cells = [path.read_text() for path in paths]
+    circuit = [
+        "vdd   vdd  0    {vdd}",
+        *(f"vt{bit}   t{bit}   0    0" for bit in range(netlist.BITS)),
+        "vinp  inp  vcm  dc 0 ac 0.5",
+        "vinn  inn  vcm  dc 0 ac -0.5",
+        f"clp   outp 0    {LOAD}",
+        f"cln   outn 0    {LOAD}",
+        "xdut  inp inn outp outn vcm t0 t1 t2 t3 vdd 0 gmc_lpf",
+        *starting_point(),
+    ]
+    control = [
+        ".control",
+        "ac dec 20 10k 10meg",
+        "let hdb = db(v(outp) - v(outn))",
+        "meas ac base_db find hdb at=10k",
+        "let hrel = hdb - base_db",
+        "meas ac cutoff_hz when hrel=-3.0103",
+        "print cutoff_hz",
+        ".endc",
+    ]
+    return "\n".join(cells + circuit + control)
+
+
+def test_filter_cutoff_agrees(written, tmp_path):
+    cutoff = {}
+    for index, label in enumerate(BACKENDS):
+        paths = [written(cell)[index] for cell in FILTER_CELLS]
+        result = spice.run(filter_body(paths), tmp_path / label, TT_27, want=("cutoff_hz",))
+        cutoff[label] = result.values["cutoff_hz"]
+    print(f"filter cutoff at tt_27, trim code 0: plain {cutoff['plain']:.6g} Hz, "
+          f"Hdl21 {cutoff['hdl21']:.6g} Hz")
+    assert 10e3 < cutoff["plain"] < 10e6
+    assert cutoff["hdl21"] == pytest.approx(cutoff["plain"], rel=CUTOFF_REL)
 
 
 # ----------------------------------------------------------------------------
@@ -206,6 +347,17 @@ def test_bad_sizes_fail(tmp_path, content, message):
 
     with pytest.raises(Hdl21Error, match=message):
         hdl21_backend.write(sizes, CELL, out)
+
+
+def test_child_port_mismatch_fails(tmp_path):
+    sizes = json.loads(SIZES.read_text())
+    sizes[TRIM]["ports"] = sizes[TRIM]["ports"][:-1]
+    path = tmp_path / "sizes.json"
+    path.write_text(json.dumps(sizes))
+    out = tmp_path / "out.spice"
+    with pytest.raises(Hdl21Error, match=rf"xtrim: 9 nodes for the 8 ports of {TRIM}"):
+        hdl21_backend.write(path, FILTER, out)
+    assert not out.exists()
 
 
 def test_package_never_imports_hdl21():

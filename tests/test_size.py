@@ -14,7 +14,7 @@ from pathlib import Path
 
 import pytest
 
-from akitune import bench, fit, models, netlist, report, size, spice
+from akitune import bench, fit, models, netlist, report, size, spice, trim
 from akitune import spec as specification
 from akitune.size import SizeError
 
@@ -33,6 +33,7 @@ def sized():
 
 def test_committed_sizes_are_rebuilt(tmp_path):
     committed = json.loads((ROOT / "design" / "gmc_lpf" / "sizes.json").read_text())
+    committed = {key: value for key, value in committed.items() if key not in trim.PLAN_KEYS}
     rebuilt = size.size(SPEC, CARDS, lambda sizes: runner_in(tmp_path, sizes))[0]
     assert size.differences(committed, rebuilt) == []
 

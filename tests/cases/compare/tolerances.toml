@@ -33,3 +33,12 @@ relative = 0.10
 
 [core_current]
 relative = 0.20
+
+# The planner's code and cutoff beside the ac bench's search, both at the
+# middle ADC load. One code step moves the cutoff by about 4 %, so a code one
+# off is allowed and the cutoff must agree within half a step.
+[trim_code]
+absolute = 1
+
+[trim_cutoff]
+relative = 0.02

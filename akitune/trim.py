@@ -1,0 +1,762 @@
+# ============================================================================
+# trim.py   trim planner and the benches' code search
+# ============================================================================
+
+import math
+import re
+from pathlib import Path
+
+from . import bench, models, netlist, report, size, spice
+
+MIM      = "sky130_fd_pr__cap_mim_m3_1"
+MIM_AREA = 2e-15        # F/um2 of cap_mim_m3_1, whose w and l grow by 0.15 um
+MIM_GROW = 0.15         # um
+SWITCH   = (1.0, 0.15)  # W, L of one unit's switch (um)
+PLANNED_SPREAD = 1.76   # first cut of the cutoff spread, before any run
+C2_FLOAT_LEAST = 2 * MIM_AREA * 3.15 ** 2     # F differential, two MIM of 3 um
+FIRST_CODE, LAST_CODE = 0, 15
+SEARCH_SWEEP = "ac dec 50 10k 10meg"
+MEASURE_SWEEP = "ac dec 50 1k 10meg"
+DECK_CELLS = ("gmc_transconductor", "gmc_cmfb", "gmc_bias", "gmc_vcm", "gmc_trim_array", "gmc_lpf")
+
+
+class TrimError(Exception):
+    pass
+
+
+# ----------------------------------------------------------------------------
+# Capacitors
+# ----------------------------------------------------------------------------
+
+def mim(capacitance):
+    """A square cap_mim_m3_1 of the given capacitance, to 0.01 um."""
+    side = math.sqrt(capacitance / MIM_AREA) - MIM_GROW
+    if side < 1.0:
+        raise TrimError(f"{1e15 * capacitance:.1f} fF is below the smallest MIM drawn here")
+    side = round(side, 2)
+    return {"model": MIM, "w": side, "l": side, "m": 1}
+
+
+def mim_capacitance(table):
+    return MIM_AREA * (table["w"] + MIM_GROW) * (table["l"] + MIM_GROW) * table["m"]
+
+
+def c1_float_for(c2_float, grounded_side, load_mid, p_x, p_y):
+    """C1's floating part that puts node X's total at twice node Y's, all differential.
+
+    The grounded part G per side counts G / 2 differentially on each node,
+    and the load and the parasitics P_X, P_Y are differential.
+    """
+    return 2 * (c2_float + grounded_side / 2 + p_y + load_mid) - grounded_side / 2 - p_x
+
+
+def array_sizes(c2_float, unit, c1_float, grounded_side):
+    """sizes.json table of gmc_trim_array; unit is C2's differential step."""
+    for name, value in (("C2's floating part", c2_float), ("C1's floating part", c1_float), ("the unit", unit)):
+        if value <= 0:
+            raise TrimError(f"{name} comes out at {1e15 * value:.1f} fF")
+    return {"ports":    ["xp", "xn", "yp", "yn", "trim0", "trim1", "trim2", "trim3", "vss"],
+            "c1_float": mim(c1_float / 2),
+            "c2_float": mim(c2_float / 2),
+            "ground":   mim(grounded_side),
+            "unit":     mim(2 * unit),
+            "switch":   {"model": size.NFET, "w": SWITCH[0], "l": SWITCH[1], "m": 1}}
+
+
+def drawn(sizes):
+    """C2's floating part, its differential unit and C1's floating part as drawn."""
+    table = sizes["gmc_trim_array"]
+    return (2 * mim_capacitance(table["c2_float"]), mim_capacitance(table["unit"]) / 2,
+            2 * mim_capacitance(table["c1_float"]), mim_capacitance(table["ground"]))
+
+
+def first_cut(spec, parasitics):
+    """The array before any run: PLANNED_SPREAD over the codes, C2 at mid code."""
+    step = (PLANNED_SPREAD - 1) / LAST_CODE
+    start = spec.filter.c2 / (1 + step * (LAST_CODE + 1) / 2)
+    load = sum(spec.filter.load) / 4
+    p_x, p_y = parasitics
+    c2_float = start - size.GROUNDED_PART / 2 - p_y - load
+    return array_sizes(c2_float, step * start,
+                       c1_float_for(c2_float, size.GROUNDED_PART, load, p_x, p_y), size.GROUNDED_PART)
+
+
+def node_parasitics(root, spec, sizes, folder):
+    """(P_X, P_Y) differential from the cells' capacitances per side at tt_27.
+
+    Node X holds two cell outputs, one cell input and one CMFB input; node Y
+    two outputs, two inputs and one CMFB input.
+    """
+    corner = next(one for one in spec.corners if one.name == size.TYPICAL)
+    case = report.Case(corner, 1.0, "simulated", corner.name)
+    values = report._run(root, report.CELL_DECK, case, folder, ("cin_ff", "cout_ff", "csense_ff"),
+                         {"vcm": f"{spec.common_mode.output:g}",
+                          "tail_units": sizes["gmc_transconductor"]["tail"]["m"]}).values
+    cin, cout, sense = (1e-15 * values[key] for key in ("cin_ff", "cout_ff", "csense_ff"))
+    return (2 * cout + cin + sense) / 2, (2 * cout + 2 * cin + sense) / 2
+
+
+# ----------------------------------------------------------------------------
+# Control code shared by the benches
+# ----------------------------------------------------------------------------
+
+def code_lines(name):
+    """Set the trim bits b0..b3 from the control vector name, and reload."""
+    lines = [f"let bit3 = floor({name}/8)", f"let bit2 = floor({name}/4) - 2*floor({name}/8)",
+             f"let bit1 = floor({name}/2) - 2*floor({name}/4)", f"let bit0 = {name} - 2*floor({name}/2)"]
+    lines += [f"alterparam b{bit} = $&bit{bit}" for bit in range(4)]
+    return lines + ["reset"]
+
+
+def response_lines():
+    return ["let h = v(outp) - v(outn)", "let hdb = db(h)", "let hdeg = 180/pi*cph(h)"]
+
+
+def measure_lines(prefix=""):
+    """Cutoff (-3 dB), Q (gain at -90 degrees) and 10 kHz gain of the differential output."""
+    return [MEASURE_SWEEP, *response_lines(),
+            f"meas ac {prefix}base_db find hdb at=1k",
+            f"let hrel = hdb - {prefix}base_db",
+            f"meas ac {prefix}cutoff_hz when hrel=-3.0103",
+            f"meas ac {prefix}peak_db find hrel when hdeg=-90",
+            f"let {prefix}q = exp(ln(10)*{prefix}peak_db/20)",
+            f"meas ac {prefix}gain_db find hdb at=10k",
+            f"print {prefix}q"]
+
+
+def trial_lines(code):
+    """One search run at the code in the vector 'code'; stores seen and freq by code.
+
+    freq is set to -1 before the measure, so a trial whose cutoff was not
+    measured, or is not a positive number, keeps it and marks the search failed.
+    """
+    return [*code_lines(code), SEARCH_SWEEP, *response_lines(),
+            "meas ac search_base find hdb at=10k",
+            "let hrel = hdb - search_base",
+            f"let freq[{code}] = -1",
+            "meas ac search_hz when hrel=-3.0103",
+            f"let seen[{code}] = 1", f"let freq[{code}] = search_hz", "let runs = runs + 1",
+            f"if freq[{code}] > 0", "else", "  let failed = 1", "end"]
+
+
+def search_lines(target):
+    """Successive approximation over the 4-bit code, then the neighbour that lands nearer.
+
+    The cutoff falls as the code rises, so a trial bit stays set while the
+    cutoff is still above the target. Four trials leave exactly one of code
+    and code + 1 unmeasured, so the search takes at most five runs.
+    """
+    lines = ["setplot const", f"let target = {target:g}", "let seen = vector(17)*0", "let freq = vector(17)*0",
+             "let code = 0", "let bit = 8", "let runs = 0", "let failed = 0",
+             "while bit >= 1", "  let trial = code + bit"]
+    lines += [f"  {line}" for line in trial_lines("trial")]
+    lines += ["  if freq[trial] > target", "    let code = trial", "  end", "  let bit = floor(bit/2)", "end",
+              "if seen[code] < 0.5"]
+    lines += [f"  {line}" for line in trial_lines("code")]
+    lines += ["end", "let upper = code + 1", "if upper < 16", "  if seen[upper] < 0.5"]
+    lines += [f"    {line}" for line in trial_lines("upper")]
+    lines += ["  end",
+              "  if abs(freq[upper] - target) < abs(freq[code] - target)", "    let code = upper", "  end",
+              "end"]
+    return lines
+
+
+# ----------------------------------------------------------------------------
+# Decks
+# ----------------------------------------------------------------------------
+
+RULE = "* " + "=" * 76
+
+STIMULUS = """.param b0=0 b1=0 b2=0 b3=0 cload={cload} vin_cm=0 held=0 code_in=-1
+
+* supply, trim code and ADC load
+vdd      vdd   0     {{vdd}}
+vt0      t0    0     {{b0*vdd}}
+vt1      t1    0     {{b1*vdd}}
+vt2      t2    0     {{b2*vdd}}
+vt3      t3    0     {{b3*vdd}}
+clp      outp  0     {{cload}}
+cln      outn  0     {{cload}}
+
+* inputs at vin_cm when it is set, at the block's own vcm otherwise
+evin     vin   vfix  vcm   0     {{ternary_fcn(vin_cm > 0, 0, 1)}}
+vvin     vfix  0     {{vin_cm}}
+vinp     inp   vin   dc 0  ac 0.5
+vinn     inn   vin   dc 0  ac -0.5
+
+* filter under test
+xdut     inp   inn   outp  outn  vcm   t0    t1    t2    t3    vdd   0     gmc_lpf
+vheld    held  0     {{held}}
+vcodein  codein 0    {{code_in}}
+
+* Starting point on every node the CMFB loops hold, and 1 TOhm from every node
+* to ground. Without them ngspice's gmin stepping can settle where the CMFB
+* degeneration resistors, whose card raises R with the voltage across them,
+* hold hundreds of volts. The shunts draw picoamperes.
+.nodeset v(outp)={{0.615*vdd}} v(outn)={{0.615*vdd}} v(xdut.xp)={{0.615*vdd}} v(xdut.xn)={{0.615*vdd}}
+.nodeset v(xdut.vcmfbx)={{vdd-1.12}} v(xdut.vcmfby)={{vdd-1.12}} v(xdut.vbn)=0.62 v(xdut.vbp)={{vdd-1.35}}
+.nodeset v(xdut.xcmx.sa1)={{0.615*vdd-0.7}} v(xdut.xcmx.sa2)={{0.615*vdd-0.7}} v(xdut.xcmx.da)={{vdd-1.12}}
+.nodeset v(xdut.xcmx.sb1)={{0.615*vdd-0.7}} v(xdut.xcmx.sb2)={{0.615*vdd-0.7}}
+.nodeset v(xdut.xcmy.sa1)={{0.615*vdd-0.7}} v(xdut.xcmy.sa2)={{0.615*vdd-0.7}} v(xdut.xcmy.da)={{vdd-1.12}}
+.nodeset v(xdut.xcmy.sb1)={{0.615*vdd-0.7}} v(xdut.xcmy.sb2)={{0.615*vdd-0.7}}
+.options rshunt=1e12
+"""
+
+
+def ac_deck(spec, reset_code):
+    """The ac bench: untrimmed cutoff, code search, trimmed figures and the held code.
+
+    reset_code is the code that the trim register holds before a search.
+    """
+    if not (isinstance(reset_code, int) and 0 <= reset_code <= LAST_CODE):
+        raise TrimError(f"reset code {reset_code!r} is not a code from 0 to {LAST_CODE}")
+    target = spec.filter.cutoff
+    load = sum(spec.filter.load) / 2
+    lines = [f"* ac.sp   trim search, cutoff, Q and gain of the filter",
+             RULE,
+             "* Generated by akitune.trim (akitune plan); do not edit. The cutoff at the reset",
+             f"* code ({reset_code}, the planner's reset code) comes first, then the search and",
+             "* the trimmed figures. With held=1 the found code is then held at -40 and 125 C",
+             "* in the same run. With code_in set (0 to 15) the search is skipped and that code",
+             "* is measured. The trial measure search_hz belongs to the search alone.",
+             "",
+             ".include ../netlist/gmc_lpf.spice",
+             *(f".include ../netlist/{cell}.spice" for cell in DECK_CELLS[:-1]),
+             "",
+             STIMULUS.format(cload=f"{1e12 * load:g}p"),
+             ".control",
+             "* cutoff at the reset code",
+             "op",
+             "let held_now = v(held)",
+             "let code_in_now = v(codein)",
+             "setplot const",
+             "let held_run = op1.held_now",
+             "let code_in_run = op1.code_in_now",
+             f"let code = {reset_code}",
+             *code_lines("code"),
+             SEARCH_SWEEP, *response_lines(),
+             "meas ac reset_base find hdb at=10k",
+             "let hrel = hdb - reset_base",
+             "meas ac reset_hz when hrel=-3.0103",
+             f"let untrimmed_error_pct = 100*(reset_hz/{target:g} - 1)",
+             "print untrimmed_error_pct",
+             "",
+             "* code search, or the code that code_in gives",
+             "if code_in_run < 0",
+             *(f"  {line}" for line in search_lines(target)),
+             "else",
+             "  setplot const",
+             "  let code = code_in_run",
+             "  let runs = 0",
+             "  let failed = 0",
+             "end",
+             "",
+             "* trimmed figures, none after a failed search",
+             "if failed > 0.5",
+             "  echo code search failed: a trial's cutoff was not measured",
+             "else",
+             *(f"  {line}" for line in code_lines("code")),
+             *(f"  {line}" for line in measure_lines()),
+             "  let trim_code = code",
+             "  let search_runs = runs",
+             "  print trim_code",
+             "  print search_runs",
+             "",
+             "* the 27 C code held at both temperature ends",
+             "  if held_run > 0.5",
+             "    option temp=-40",
+             f"    {SEARCH_SWEEP}",
+             *(f"    {line}" for line in response_lines()),
+             "    meas ac cold_base find hdb at=10k",
+             "    let hrel = hdb - cold_base",
+             "    meas ac held_cold_hz when hrel=-3.0103",
+             "    option temp=125",
+             f"    {SEARCH_SWEEP}",
+             *(f"    {line}" for line in response_lines()),
+             "    meas ac hot_base find hdb at=10k",
+             "    let hrel = hdb - hot_base",
+             "    meas ac held_hot_hz when hrel=-3.0103",
+             "  end",
+             "end",
+             ".endc",
+             "",
+             ".end",
+             ""]
+    return "\n".join(lines)
+
+
+def cells_deck(spec, reset_code, sizes):
+    """The ac bench with gmc_lpf's instances at the top, so that every cell is held by the bench.
+
+    The top's ports become the bench's nets and its inner nets keep their
+    names, so the starting points lose their xdut prefix.
+    """
+    text = ac_deck(spec, reset_code)
+    top = netlist.lines(sizes, "gmc_lpf")
+    ports = top[0].split()[2:]
+    deck_line = next(line for line in text.splitlines() if line.startswith("xdut "))
+    nets = dict(zip(ports, deck_line.split()[1:-1]))
+    if len(nets) != len(ports):
+        raise TrimError(f"the bench's gmc_lpf line has {len(deck_line.split()) - 2} nets for {len(ports)} ports")
+    body = []
+    for line in top[1:-1]:
+        words = line.split()
+        body.append(" ".join([words[0], *(nets.get(net, net) for net in words[1:-1]), words[-1]]))
+    found = []
+    for line in text.splitlines():
+        if line.startswith("xdut "):
+            found += ["* filter under test, its cells at the top", *body]
+        elif line == "* filter under test":
+            continue
+        elif line.startswith(".include") and line.endswith("gmc_lpf.spice"):
+            continue
+        elif line.startswith("* ac.sp "):
+            found.append("* ac_cells.sp   ac bench with the filter's cells at the top")
+        else:
+            found.append(line.replace("v(xdut.", "v("))
+    return "\n".join(found)
+
+
+def fixed_deck(spec, load):
+    """Planner run: the filter at codes 0 and 15 with the array as sized."""
+    lines = ["* planner run at codes 0 and 15",
+             STIMULUS.format(cload=f"{1e12 * load:g}p"),
+             ".control",
+             "let code = 0", *code_lines("code"), *measure_lines("first_"),
+             f"let code = {LAST_CODE}", *code_lines("code"), *measure_lines("last_"),
+             ".endc"]
+    return "\n".join(lines)
+
+
+def deck_body(root, text, netlists=None):
+    """A deck's text with every cell's netlist put in front of it."""
+    folder = Path(netlists) if netlists else Path(root) / "netlist"
+    cells = [(folder / f"{cell}.spice").read_text() for cell in DECK_CELLS]
+    kept = [line for line in text.splitlines() if not re.match(r"\s*\.(include|end)\b", line, re.I)]
+    return "\n".join(cells + kept)
+
+
+# ----------------------------------------------------------------------------
+# Planner runs
+# ----------------------------------------------------------------------------
+
+def run_fixed(root, spec, corner, load, folder, netlists, seed=None, scale=1.0):
+    """Cutoff and Q at codes 0 and 15 of the filter as sized."""
+    want = [f"{end}_{name}" for end in ("first", "last") for name in ("cutoff_hz", "q", "gain_db")]
+    values = spice.run(deck_body(root, fixed_deck(spec, load), netlists), folder, corner, want=want,
+                       seed=seed, res_scale=scale).values
+    return {key: values[key] for key in want}
+
+
+def strength(found, unit):
+    """(A, C0) of f(n) = A / (C0 + n Cu) from the cutoffs at codes 0 and 15.
+
+    A is in Hz F with Cu the nominal differential unit; C0 is the node's
+    differential total at code 0, its fixed MIM, load and parasitics.
+    """
+    first, last = found["first_cutoff_hz"], found["last_cutoff_hz"]
+    if not 0 < last < first:
+        raise TrimError(f"the cutoff does not fall from code 0 ({first:g} Hz) to code 15 ({last:g} Hz)")
+    strength_hz_f = LAST_CODE * unit / (1 / last - 1 / first)
+    return strength_hz_f, strength_hz_f / first
+
+
+def _triples(strengths):
+    """(A, offset, scale) for every strength; a bare strength has no wiring."""
+    found = []
+    for item in strengths:
+        if isinstance(item, (int, float)):
+            found.append((item, 0.0, 1.0))
+        else:
+            found.append((item[0], item[1], item[2] if len(item) > 2 else 1.0))
+    return found
+
+
+def residual(strengths, start, unit, target, codes):
+    """Worst |f / target - 1| after the best code, over every strength.
+
+    A strength may come as (A, offset, scale): the wired node then carries
+    the offset on top of the planned C0 and scale times the planned unit,
+    as the extracted array does with its bottom-plate wiring.
+    """
+    worst = 0.0
+    for value, offset, scale in _triples(strengths):
+        best = min(abs(value / (start + offset + code * unit * scale) / target - 1) for code in range(codes))
+        worst = max(worst, best)
+    return worst
+
+
+def place(strengths, target, codes, steps=400):
+    """(C0, Cu, worst residual) that put the weakest near code 0 and the strongest near the last code.
+
+    Each strength asks for C0 + offset + n Cu = A / target at some code n. For
+    each relative step Cu / C0 the start C0 is swept around the least of these
+    totals, keeping the best.
+    """
+    needs = [value / target - offset for value, offset, _ in _triples(strengths)]
+    if min(needs) <= 0:
+        raise TrimError("a wiring offset exceeds the capacitance that its strength asks for")
+    weak, strong = min(needs), max(needs)
+    spread = strong / weak
+    best = None
+    for index in range(1, steps + 1):
+        ratio = (spread - 1) / (codes - 1) * (0.5 + index / steps)
+        for share in range(0, steps + 1, 4):
+            start = weak * (0.9 + 0.2 * share / steps)
+            found = residual(strengths, start, ratio * start, target, codes)
+            if best is None or found < best[2]:
+                best = (start, ratio * start, found)
+    return best
+
+
+def reset_code(fits, unit, target, codes):
+    """(code, worst |f / target - 1|) of the code that holds every corner's untrimmed cutoff nearest the target.
+
+    fits holds one (A, C0) pair for each corner.
+    """
+    if not fits:
+        raise TrimError("no corner to choose the reset code from")
+    worst = [max(abs(value / (begin + code * unit) / target - 1) for value, begin in fits) for code in range(codes)]
+    code = min(range(codes), key=lambda n: worst[n])
+    return code, worst[code]
+
+
+def continuous(strengths, count=200):
+    weak, strong = min(strengths), max(strengths)
+    return [weak * (strong / weak) ** (index / (count - 1)) for index in range(count)]
+
+
+def bit_table(strengths, target, bits=(3, 4, 5, 6)):
+    """Worst residual against bit count, at the strengths and over a continuous spread alike."""
+    rows = []
+    for count in bits:
+        codes = 2 ** count
+        rows.append((count, place(strengths, target, codes, 120)[2],
+                     place(continuous(strengths), target, codes, 120)[2]))
+    return rows
+
+
+# ----------------------------------------------------------------------------
+# Plan
+# ----------------------------------------------------------------------------
+
+MC_SAMPLES = 30
+LOAD_PORTS = ["inp", "inn", "outp", "outn", "vcm", "trim0", "trim1", "trim2", "trim3", "vdd", "vss"]
+
+
+def _netlists(sizes, folder):
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    path = folder / "sizes.json"
+    size.write(sizes, path)
+    for cell in DECK_CELLS:
+        netlist.write(path, cell, folder / f"{cell}.spice")
+    return folder
+
+
+def _runs(root, spec, sizes, build, jobs, mc=True, card=True):
+    """Codes 0 and 15 at every corner and load end, the mismatch samples and the card's resistance."""
+    folder = _netlists(sizes, Path(build) / "netlist")
+    least, most = (value / 2 for value in spec.filter.load)
+    middle = (least + most) / 2
+    tasks = [(corner, load, None, 1.0, "sim") for corner in spec.corners for load in (least, most)]
+    typical = next(one for one in spec.corners if one.name == size.TYPICAL)
+    if mc:
+        tasks += [(typical, middle, seed, 1.0, "mc") for seed in range(1, MC_SAMPLES + 1)]
+    if card:
+        tasks += [(corner, middle, None, models.card_factor(corner.temp, corner.res), "card")
+                  for corner in spec.corners]
+
+    def one(task):
+        corner, load, seed, scale, kind = task
+        name = f"{kind}_{corner.name}_{1e15 * load:.0f}f" + (f"_{seed}" if seed else "")
+        return task, run_fixed(root, spec, corner, 2 * load, Path(build) / "runs" / name, folder, seed, scale)
+
+    return spice.run_all(one, tasks, jobs), len(tasks)
+
+
+def wiring(root, spec, sizes, extracted, build, jobs=None):
+    """Per corner, (offset, scale) of the drawn cells against their schematics.
+
+    extracted is the folder of the drawn cells' extracted netlists, one
+    CELL.spice for every cell of the filter. The filter runs at codes 0 and
+    15 with the committed sizes twice, once from the schematics and once
+    from the extractions. On the schematic's
+    strength A and code-0 total C0, the extracted cutoffs give
+    A / (C0 + offset) at code 0 and A / (C0 + offset + 15 scale Cu) at code
+    15. The bottom-plate wiring of the off units adds to the offset and takes
+    from the step, so the scale comes out below 1.
+    """
+    extracted = Path(extracted)
+    if "gmc_trim_array" not in sizes:
+        raise TrimError("the committed sizes hold no gmc_trim_array to compare its extraction with")
+    texts = {}
+    for cell in DECK_CELLS[:-1]:
+        path = extracted / f"{cell}.spice"
+        if not path.is_file():
+            raise TrimError(f"no extracted netlist of {cell} at {path}")
+        texts[cell] = path.read_text()
+        if not re.search(rf"^\s*\.subckt\s+{cell}\b", texts[cell], re.I | re.M):
+            raise TrimError(f"{path} holds no subcircuit {cell}")
+    build = Path(build)
+    views = {"schematic": _netlists(sizes, build / "schematic"), "extracted": _netlists(sizes, build / "extracted")}
+    for cell, text in texts.items():
+        (views["extracted"] / f"{cell}.spice").write_text(text)
+    _, unit, _, _ = drawn(sizes)
+    middle = sum(spec.filter.load) / 4
+    tasks = [(corner, view) for corner in spec.corners for view in views]
+
+    def one(task):
+        corner, view = task
+        return task, run_fixed(root, spec, corner, 2 * middle, build / "runs" / f"{view}_{corner.name}", views[view])
+
+    found = dict(spice.run_all(one, tasks, jobs))
+    offsets = {}
+    for corner in spec.corners:
+        value, begin = strength(found[(corner, "schematic")], unit)
+        extracted_run = found[(corner, "extracted")]
+        first = value / extracted_run["first_cutoff_hz"] - begin
+        last = value / extracted_run["last_cutoff_hz"] - begin - LAST_CODE * unit
+        offsets[corner.name] = (first, 1 + (last - first) / (LAST_CODE * unit))
+    return offsets, len(tasks)
+
+
+# A fresh extraction's wiring must agree with the committed one this closely,
+# so that a plan drawn and planned again counts as settled.
+WIRING_OFFSET = 0.05    # relative
+WIRING_SCALE  = 0.01    # absolute
+
+
+def committed_wiring(sizes):
+    """(offset, scale) per corner from the committed plan, in farads."""
+    table = sizes.get("trim_plan", {}).get("wiring")
+    if not table:
+        return {}
+    try:
+        return {name: (1e-15 * float(pair[0]), float(pair[1])) for name, pair in table.items()}
+    except (TypeError, ValueError, IndexError, KeyError) as error:
+        raise TrimError(f"trim_plan.wiring in sizes.json is garbled: {error}") from None
+
+
+def wiring_differences(committed, measured):
+    """Where a fresh extraction's wiring leaves the committed one."""
+    found = []
+    for name in sorted(set(committed) | set(measured)):
+        if name not in committed or name not in measured:
+            found.append(f"wiring at {name} is only in the {'committed' if name in committed else 'measured'} plan")
+            continue
+        (offset, scale), (offset_new, scale_new) = committed[name], measured[name]
+        if abs(offset_new - offset) > WIRING_OFFSET * abs(offset):
+            found.append(f"wiring offset at {name}: committed {1e15 * offset:.1f} fF, extracted {1e15 * offset_new:.1f} fF")
+        if abs(scale_new - scale) > WIRING_SCALE:
+            found.append(f"unit scale at {name}: committed {scale:.3f}, extracted {scale_new:.3f}")
+    return found
+
+
+def plan(root, spec, sizes, build, jobs=None, wired=None):
+    """Array sizes, predicted codes and the figures of the report.
+
+    wired gives each corner's (offset, scale) of the drawn array, from
+    wiring(); the end codes then cover the filter with the array's wiring
+    as well as without.
+    """
+    root, build = Path(root), Path(build)
+    wired, count = dict(wired or {}), 0
+    p_x, p_y = node_parasitics(root, spec, sizes, build / "parasitics")
+    target = spec.filter.cutoff
+    sizes = {**sizes, "gmc_trim_array": first_cut(spec, (p_x, p_y)), "gmc_lpf": {"ports": LOAD_PORTS}}
+    c2_float, unit, c1_float, grounded = drawn(sizes)
+    load_mid = sum(spec.filter.load) / 4
+    codes = 2 ** spec.filter.bits
+
+    # Q of the first cut over every corner, load end and end code, centred by
+    # widening C1; the -3 dB cutoff moves with Q, so the strengths are taken
+    # again from the widened array
+    found, first = _runs(root, spec, sizes, build / "first", jobs, mc=False, card=False)
+    count += first
+    measured = [values[f"{end}_q"] for task, values in found for end in ("first", "last")]
+    centre = sum(measured) / len(measured)
+    widen = (centre / spec.filter.q) ** 2
+    middle = c2_float + grounded / 2 + load_mid + p_y + (codes - 1) / 2 * unit
+    c1_float += 2 * middle * (widen - 1)
+    sizes["gmc_trim_array"] = array_sizes(c2_float, unit, c1_float, grounded)
+    c2_float, unit, c1_float, grounded = drawn(sizes)
+    found, again = _runs(root, spec, sizes, build / "widened", jobs)
+    count += again
+
+    # strengths of the widened array
+    sim = [(task, strength(values, unit)) for task, values in found if task[4] == "sim"]
+    strengths = {task[0].name: [] for task, _ in sim}
+    fixed = []
+    for task, (value, start) in sim:
+        strengths[task[0].name].append(value)
+        fixed.append(start - c2_float - grounded / 2 - task[1])
+    corner_strength = {name: sum(values) / len(values) for name, values in strengths.items()}
+    mc = [strength(values, unit)[0] for task, values in found if task[4] == "mc"]
+    card = {task[0].name: strength(values, unit)[0] for task, values in found if task[4] == "card"}
+    parasitic = sum(fixed) / len(fixed)
+
+    # end codes for the specification's bits, then the parts that give them;
+    # C1's floating part moves with C2's so the node totals keep their ratio
+    items = list(corner_strength.values()) + mc
+    if wired:
+        items += [(corner_strength[name], *wired[name]) for name in wired]
+        items += [(value, *wired[size.TYPICAL]) for value in mc]
+    start, step, worst = place(items, target, codes)
+    off = parasitic - p_y
+    c2_new = start - grounded / 2 - load_mid - parasitic
+    c1_new = c1_float + 2 * (c2_new - c2_float) + 2 * (codes - 1) / 2 * (step - unit) * (widen - 1)
+
+    # Where the wiring leaves C2's floating part too small, the grounded part
+    # gives way on both nodes and C1's floating part takes up node X's share,
+    # so both totals stay. The cells' own capacitance to ground then makes up
+    # the common-mode load that the CMFB amplifiers were sized for.
+    lowered = 0.0
+    if c2_new < C2_FLOAT_LEAST:
+        lowered = 2 * (C2_FLOAT_LEAST - c2_new)
+        if lowered >= grounded:
+            raise TrimError(f"the wiring asks {1e15 * lowered:.1f} fF per side off a grounded part of "
+                            f"{1e15 * grounded:.1f} fF")
+        grounded -= lowered
+        c2_new = C2_FLOAT_LEAST
+        c1_new += lowered / 2
+    sizes["gmc_trim_array"] = array_sizes(c2_new, step, c1_new, grounded)
+
+    # the sized array again, for the codes and Q it gives
+    checked, more = _runs(root, spec, sizes, build / "final", jobs, mc=False, card=False)
+    _, unit_new, _, _ = drawn(sizes)
+    predicted, quality, ends, fits, predicted_wired = {}, [], {}, [], {}
+    for task, values in checked:
+        corner, load = task[0], task[1]
+        quality.append((corner.name, load, values["first_q"], values["last_q"], values["first_cutoff_hz"],
+                        values["last_cutoff_hz"]))
+        ends.setdefault(corner.name, []).append(strength(values, unit_new))
+    for name, pairs in ends.items():
+        value = sum(pair[0] for pair in pairs) / len(pairs)
+        begin = sum(pair[1] for pair in pairs) / len(pairs)
+        code = min(range(codes), key=lambda n: abs(value / (begin + n * unit_new) - target))
+        predicted[name] = (code, value / (begin + code * unit_new))
+        fits.append((value, begin))
+        if name in wired:
+            offset, scale = wired[name]
+            code = min(range(codes), key=lambda n: abs(value / (begin + offset + n * scale * unit_new) - target))
+            predicted_wired[name] = (code, value / (begin + offset + code * scale * unit_new))
+    reset, untrimmed = reset_code(fits, unit_new, target, codes)
+    sizes["trim_plan"] = {"origin": "predicted codes of akitune plan at the middle ADC load, and the cutoff "
+                                    "each gives by the fitted strength; reset is the code held before a search",
+                          "reset": reset,
+                          "wiring": {name: [round(1e15 * offset, 2), round(scale, 5)]
+                                     for name, (offset, scale) in wired.items()},
+                          "code": {name: code for name, (code, _) in predicted.items()},
+                          "cutoff_hz": {name: round(cutoff, 1) for name, (_, cutoff) in predicted.items()}}
+    simulated = list(corner_strength.values())
+    cards = list(card.values())
+    return sizes, {
+        "p_x": p_x, "p_y": p_y, "parasitic": parasitic, "off": off, "runs": count + more,
+        "strengths": corner_strength, "mc": mc, "card": card, "start": start, "step": step, "worst": worst,
+        "spread": max(simulated) / min(simulated), "spread_mc": max(mc) / min(mc),
+        "spread_card": max(cards) / min(cards),
+        "bits": bit_table(simulated, target), "bits_card": bit_table(cards, target),
+        "predicted": predicted, "quality": quality, "target": target, "reset": reset, "untrimmed": untrimmed,
+        "wiring": wired, "predicted_wired": predicted_wired, "lowered": lowered,
+        "c2_float": c2_new, "c1_float": c1_new, "unit": step, "grounded": grounded, "q_first": centre}
+
+
+# ----------------------------------------------------------------------------
+# Report
+# ----------------------------------------------------------------------------
+
+def render(spec, sizes, figures):
+    table = sizes["gmc_trim_array"]
+    codes = 2 ** spec.filter.bits
+    target = figures["target"]
+    lines = ["# gmc_lpf trim plan", "",
+             "Generated by `akitune plan` from `specs/gmc_lpf.toml` and `design/gmc_lpf/sizes.json`; do not",
+             f"edit. The figures come from {figures['runs']} ngspice runs of the whole filter on the schematic",
+             "netlists (codes 0 and 15 at every corner and both ends of the ADC load, 30 mismatch samples at",
+             "tt_27, every corner with the model card's resistance, and every corner with the committed",
+             "cells from their schematics and from their extractions).", "",
+             "## 1. Design", "",
+             f"Node Y carries C2 and node X carries C1. Both are a floating part between the sides, split in",
+             f"two halves of opposite plate orientation, a grounded part of {1e12 * figures['grounded']:.2f} pF on every",
+             f"side, and a binary array of units switched to ground by NMOS switches. C2's bit k is 2^k units",
+             f"on each side and C1's twice that, so the node totals keep their ratio at every code. A",
+             f"differential step of C2 is {1e15 * figures['unit']:.1f} fF, a grounded unit of {1e15 * 2 * figures['unit']:.1f} fF on each side.",
+             f"The node parasitics of the sizing report's cells are P_X = {1e15 * figures['p_x']:.1f} fF and",
+             f"P_Y = {1e15 * figures['p_y']:.1f} fF differential, and the runs put node Y's fixed parasitic, off switches",
+             f"included, at {1e15 * figures['parasitic']:.1f} fF.", "",
+             "The floating parts follow from the code-0 total that the end codes ask and from",
+             "C1_fixed = 2 (C2_fixed + L_mid + P_Y) - P_X, with the middle of the ADC load. The first runs",
+             f"gave Q = {figures['q_first']:.3f} at the middle load over every corner and both end codes, so C1's floating",
+             f"part is raised to bring that to {spec.filter.q:g}. The sizes are listed in the table below.", "",
+             "| part | drawn as | differential capacitance |", "|---|---|---|",
+             f"| C2 floating | two MIM {table['c2_float']['w']:g} x {table['c2_float']['l']:g} um | {1e15 * 2 * mim_capacitance(table['c2_float']):.1f} fF |",
+             f"| C1 floating | two MIM {table['c1_float']['w']:g} x {table['c1_float']['l']:g} um | {1e15 * 2 * mim_capacitance(table['c1_float']):.1f} fF |",
+             f"| grounded part | MIM {table['ground']['w']:g} x {table['ground']['l']:g} um on each side | {1e15 * mim_capacitance(table['ground']) / 2:.1f} fF |",
+             f"| unit | MIM {table['unit']['w']:g} x {table['unit']['l']:g} um on each side | {1e15 * mim_capacitance(table['unit']) / 2:.1f} fF |",
+             f"| switch | nfet_01v8 {table['switch']['w']:g}/{table['switch']['l']:g} um for each unit | |", "",
+             "## 2. Spread", "",
+             f"The filter's strength A (f = A / (C0 + n Cu), from the cutoffs at codes 0 and 15) spreads over",
+             f"the nine corners by S = {figures['spread']:.3f} as the kit's models simulate, by",
+             f"{figures['spread_mc']:.3f} over the 30 mismatch samples at tt_27, and by {figures['spread_card']:.3f} with every",
+             "`res_xhigh_po` scaled by the model card's temperature coefficient, which ngspice leaves out.", "",
+             "The worst residual after the best code against the bit count is listed in the table below, at",
+             "the nine corners and for a continuous spread of the same width.", "",
+             "| bits | corners, as simulated | continuous, as simulated | corners, card | continuous, card |",
+             "|---|---|---|---|---|"]
+    for (bits, at_corners, spread), (_, card_corners, card_spread) in zip(figures["bits"], figures["bits_card"]):
+        lines.append(f"| {bits} | {100 * at_corners:.2f} % | {100 * spread:.2f} % | {100 * card_corners:.2f} % | "
+                     f"{100 * card_spread:.2f} % |")
+    lines += ["", f"The block keeps the specification's {spec.filter.bits} bits. As simulated they hold the cutoff within",
+              f"{100 * dict((row[0], row[1]) for row in figures['bits'])[spec.filter.bits]:.2f} % at the nine corners and",
+              f"{100 * dict((row[0], row[2]) for row in figures['bits'])[spec.filter.bits]:.2f} % over a continuous spread. With the card's",
+              f"resistance the spread needs {next((row[0] for row in figures['bits_card'] if row[2] <= 0.03), '>6')} bits for +-3 % over",
+              "a continuous spread, so +-3 % after trim holds at 4 bits only as the kit's models simulate.", "",
+              "## 3. Codes", "",
+              f"The end codes are placed for the nine corners and the mismatch samples together, with the",
+              f"drawn cells' wiring and without it (worst residual {100 * figures['worst']:.2f} %). The code that",
+              "the plan predicts at the middle load on the schematic, and the cutoff it gives by the fitted",
+              "A and C0, are listed in the table below. The benches' search finds its own code, and",
+              "`akitune compare` puts the two side by side.", "",
+              "| corner | 2 pi A (uS) | predicted code | predicted cutoff (kHz) |", "|---|---|---|---|"]
+    for name, (code, cutoff) in figures["predicted"].items():
+        lines.append(f"| {name} | {1e6 * 2 * math.pi * figures['strengths'][name]:.2f} | {code} | {cutoff / 1e3:.1f} |")
+    lines += ["", "2 pi A is the filter's Gm over sqrt(2), because C1 is twice C2.", ""]
+    if figures["wiring"]:
+        lines += ["With the extractions of the drawn cells in place of their schematics, the node's total at code 0",
+                  "grows by the offset in the table below, and each code adds the scale times the planned unit,",
+                  "because the wiring of an off unit's bottom plate holds part of it on the node. The code and",
+                  "cutoff that the plan predicts with the wiring follow.", "",
+                  "| corner | offset at code 0 (fF) | scale of the unit | predicted code with wiring | predicted cutoff with wiring (kHz) |",
+                  "|---|---|---|---|---|"]
+        for name, (code, cutoff) in figures["predicted_wired"].items():
+            offset, scale = figures["wiring"][name]
+            lines.append(f"| {name} | {1e15 * offset:.1f} | {scale:.3f} | {code} | {cutoff / 1e3:.1f} |")
+        lines.append("")
+        if figures["lowered"] > 0:
+            lines += [f"The wiring would leave C2's floating part under its least size, two MIM of 3 um, so the",
+                      f"grounded part is lowered by {1e15 * figures['lowered']:.1f} fF per side on both nodes and C1's floating",
+                      "part takes up node X's share. The cells' own capacitance to ground then makes up the",
+                      "common-mode load that the CMFB amplifiers were sized for, which the cmfb bench checks at",
+                      "code 0 with the extracted cells.", ""]
+    else:
+        lines += ["The plan was made without an extraction of the cells, so their wiring is not covered.", ""]
+    lines += [
+              f"The trim register resets to code {figures['reset']}, the code that holds the untrimmed cutoff",
+              f"nearest 1 MHz over the nine corners by the fitted A and C0 (worst {100 * figures['untrimmed']:.1f} %).",
+              "The ac bench measures the untrimmed cutoff at that code before its search.", "",
+              "## 4. Q at the end codes", "",
+              "Q at codes 0 and 15 at both ends of the ADC load, with the array as sized, is listed in the",
+              "table below.", "",
+              "| corner | load per side (pF) | Q at code 0 | Q at code 15 | cutoff at code 0 (kHz) | cutoff at code 15 (kHz) |",
+              "|---|---|---|---|---|---|"]
+    for name, load, first, last, low, high in figures["quality"]:
+        lines.append(f"| {name} | {1e12 * 2 * load:g} | {first:.3f} | {last:.3f} | {low / 1e3:.1f} | {high / 1e3:.1f} |")
+    return "\n".join(lines) + "\n"
+
+
+PLAN_KEYS = ("gmc_trim_array", "gmc_lpf", "trim_plan")
+
+
+def planned(sizes):
+    return {key: sizes[key] for key in PLAN_KEYS if key in sizes}

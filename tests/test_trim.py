@@ -1,0 +1,373 @@
+# ============================================================================
+# test_trim.py   trim planner, code search and the ac bench's measurements
+# ============================================================================
+#
+# The search and the measurements are first run on a second-order response
+# built from ideal transconductors and capacitors, whose cutoff and Q are
+# known by hand, then on the whole filter at two corners against a sweep of
+# all 16 codes. The ideal elements live in these test decks alone.
+
+import json
+import math
+import os
+import subprocess
+from pathlib import Path
+
+import pytest
+
+from akitune import netlist, spice, trim
+from akitune.spice import Corner
+
+ROOT   = Path(__file__).resolve().parents[1]
+AC     = ROOT / "benches" / "ac.sp"
+SIZES  = ROOT / "design" / "gmc_lpf" / "sizes.json"
+TARGET = 1e6
+TT_27  = Corner("tt_27", "tt", 1.8, 27.0)
+FF_125 = Corner("ff_125", "ff", 1.8, 125.0, "low", "low")
+SS_M40 = Corner("ss_m40", "ss", 1.8, -40.0, "high", "high")
+
+
+# ----------------------------------------------------------------------------
+# Ideal second-order response
+# ----------------------------------------------------------------------------
+
+# Node x carries C1, node outp C2; the four ideal transconductors give
+# H = gm^2 / (s^2 C1 C2 + s gm C1 + gm^2), so f0 = gm / (2 pi sqrt(C1 C2))
+# and Q = sqrt(C2 / C1). The code adds cu to C2 and twice that to C1.
+IDEAL = """* ideal biquad
+.param b0=0 b1=0 b2=0 b3=0 gm={gm} c2={c2} cu={cu} ratio={ratio}
+vinp     inp   0     dc 0  ac 0.5
+vinn     inn   0     dc 0  ac -0.5
+vout     outn  0     0
+gin      0     x     inp   inn   {{gm}}
+gfb      x     0     outp  0     {{gm}}
+gf       0     outp  x     0     {{gm}}
+gd       outp  0     outp  0     {{gm}}
+c1       x     0     {{(c2 + (b0 + 2*b1 + 4*b2 + 8*b3)*cu)/ratio}}
+c2       outp  0     {{c2 + (b0 + 2*b1 + 4*b2 + 8*b3)*cu}}
+"""
+
+
+def ideal_cutoff(gm, c2, q):
+    """-3 dB frequency of the ideal biquad by hand."""
+    f0 = gm / (2 * math.pi * math.sqrt(c2 / q ** 2 * c2))
+    a = 1 - 1 / (2 * q ** 2)
+    return f0 * math.sqrt(a + math.sqrt(a * a + 1))
+
+
+def ngspice(text, folder):
+    """Raw ngspice run, so the deck's own behaviour is seen and not a parser's."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "deck.sp").write_text(text)
+    (folder / ".spiceinit").write_text("set num_threads=1\nset ngbehavior=hsa\n")
+    done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True,
+                          env={**os.environ, "SPICE_USERINIT_DIR": str(folder), "OMP_NUM_THREADS": "1"},
+                          timeout=120)
+    printed = {}
+    for line in done.stdout.splitlines():
+        words = line.split()
+        if len(words) == 3 and words[1] == "=":
+            try:
+                printed[words[0]] = float(words[2])
+            except ValueError:
+                pass
+    return printed, done.stdout
+
+
+def search_deck(gm, c2, cu, q=1 / math.sqrt(2)):
+    lines = ["* search on the ideal biquad", IDEAL.format(gm=gm, c2=c2, cu=cu, ratio=q * q), ".control",
+             *trim.search_lines(TARGET),
+             "if failed > 0.5", "  echo code search failed", "else",
+             "  let trim_code = code", "  let search_runs = runs", "  print trim_code", "  print search_runs",
+             "end", ".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def measure_deck(gm, c2, q, swapped=False):
+    text = IDEAL.format(gm=gm, c2=c2, cu=0, ratio=q * q)
+    if swapped:
+        text = text.replace("vinp     inp   0     dc 0  ac 0.5", "vinp     inp   0     dc 0  ac -0.5")
+        text = text.replace("vinn     inn   0     dc 0  ac -0.5", "vinn     inn   0     dc 0  ac 0.5")
+    return "\n".join(["* measures on the ideal biquad", text, ".control", *trim.measure_lines(),
+                      "print cutoff_hz", "print gain_db", ".endc", ".end", ""])
+
+
+def best_code(gm, c2, cu):
+    cutoffs = [ideal_cutoff(gm, c2 + code * cu, 1 / math.sqrt(2)) for code in range(16)]
+    return min(range(16), key=lambda code: abs(cutoffs[code] - TARGET)), cutoffs
+
+
+# The search reads the cutoff between points 4.7 % apart, which puts it about
+# 0.02 % low; codes whose distances to the target lie closer than this are ties.
+TIE = 0.001
+
+
+def nearest_codes(cutoffs):
+    distances = [abs(value / TARGET - 1) for value in cutoffs]
+    return {code for code, distance in enumerate(distances) if distance <= min(distances) + TIE}
+
+
+# ----------------------------------------------------------------------------
+# Measurements against the hand calculation
+# ----------------------------------------------------------------------------
+
+@pytest.mark.parametrize("q", [0.6, 0.8])
+def test_cutoff_and_q_equal_the_hand_values(tmp_path, q):
+    gm, c2 = 20e-6, 2e-12
+    printed, log = ngspice(measure_deck(gm, c2, q), tmp_path)
+    assert printed["q"] == pytest.approx(q, rel=0.01), log
+    assert printed["cutoff_hz"] == pytest.approx(ideal_cutoff(gm, c2, q), rel=0.01)
+    # Q and the cutoff are told apart: the 0.6 and 0.8 cutoffs differ by far more than 1 %
+    assert abs(ideal_cutoff(gm, c2, 0.8) / ideal_cutoff(gm, c2, 0.6) - 1) > 0.1
+    assert printed["gain_db"] == pytest.approx(0, abs=0.01)
+
+
+def test_a_swapped_output_sense_fails_the_q_measure(tmp_path):
+    _, log = ngspice(measure_deck(20e-6, 2e-12, 0.7, swapped=True), tmp_path)
+    assert "peak_db" in log and "failed" in log.lower()
+    with pytest.raises(spice.SpiceError, match="measure failed"):
+        spice.run(measure_deck(20e-6, 2e-12, 0.7, swapped=True).split("\n", 1)[1], tmp_path / "run", TT_27,
+                  models=False, want=("q",))
+
+
+# ----------------------------------------------------------------------------
+# Search on the ideal biquad
+# ----------------------------------------------------------------------------
+
+# 1 MHz needs C2 = gm / (2 pi sqrt(2) 1 MHz) = 2.2508 pF at gm = 20 uS; C2 at
+# code 0 is set so the target lies 0.2 or 0.7 of a step past code k, from
+# below code 0 (k < 0) to beyond code 15
+CASES = [(20e-6, 2.2508e-12 - (k + share) * 0.1e-12, 0.1e-12)
+         for k, share in ((-3, 0.2), (-1, 0.7), (0, 0.2), (1, 0.7), (3, 0.2), (6, 0.7), (8, 0.2),
+                          (10, 0.7), (13, 0.2), (14, 0.7), (15, 0.2), (18, 0.2))]
+
+
+@pytest.mark.parametrize("gm, c2, cu", CASES)
+def test_search_picks_the_nearest_code_within_five_runs(tmp_path, gm, c2, cu):
+    printed, log = ngspice(search_deck(gm, c2, cu), tmp_path)
+    code, cutoffs = best_code(gm, c2, cu)
+    assert printed["trim_code"] in nearest_codes(cutoffs), log
+    assert printed["search_runs"] <= 5
+
+
+def test_cases_reach_both_ends_and_the_middle():
+    codes = {best_code(*case)[0] for case in CASES}
+    assert {0, 15} <= codes and len(codes) >= 8
+    assert sum(len(nearest_codes(best_code(*case)[1])) == 1 for case in CASES) >= 8
+
+
+def test_a_trial_without_a_cutoff_fails_the_search(tmp_path):
+    # the cutoff lies above the search's 10 MHz at every code, so no trial is measured
+    printed, log = ngspice(search_deck(20e-6, 0.02e-12, 0.001e-12), tmp_path)
+    assert "code search failed" in log
+    assert "trim_code" not in printed
+
+
+def test_a_garbled_code_fails_the_reader(tmp_path):
+    log = tmp_path / "deck.log"
+    with pytest.raises(spice.SpiceError, match="trim_code"):
+        spice._values("trim_code = six\n", ("trim_code",), log)
+    with pytest.raises(spice.SpiceError, match="trim_code"):
+        spice._values("search_runs = 4\n", ("trim_code",), log)
+
+
+# ----------------------------------------------------------------------------
+# Search on the whole filter against a sweep of every code
+# ----------------------------------------------------------------------------
+
+def _filter_run(task, folder):
+    corner, code = task
+    params = {} if code is None else {"code_in": code}
+    body = trim.deck_body(ROOT, AC.read_text())
+    name = f"{corner.name}_{'search' if code is None else code}"
+    return task, spice.run(body, Path(folder) / name, corner, params=params,
+                           want=("trim_code", "cutoff_hz", "search_runs", "untrimmed_error_pct")).values
+
+
+@pytest.mark.parametrize("corner", [TT_27, FF_125, SS_M40], ids=lambda corner: corner.name)
+def test_filter_search_equals_the_sweep(tmp_path, corner):
+    tasks = [(corner, None)] + [(corner, code) for code in range(16)]
+    found = dict(spice.run_all(lambda task: _filter_run(task, tmp_path), tasks))
+    search = found[(corner, None)]
+    sweep = {code: found[(corner, code)]["cutoff_hz"] for code in range(16)}
+    assert all(found[(corner, code)]["trim_code"] == code for code in range(16))
+    assert all(found[(corner, code)]["search_runs"] == 0 for code in range(16))
+    # the cutoff falls as the code rises
+    assert all(sweep[code + 1] < sweep[code] for code in range(15))
+    assert search["trim_code"] in nearest_codes([sweep[code] for code in range(16)])
+    assert search["cutoff_hz"] == pytest.approx(sweep[search["trim_code"]], rel=1e-6)
+    assert 4 <= search["search_runs"] <= 5
+    # the untrimmed cutoff is read at the planner's reset code
+    reset = netlist.load(SIZES)["trim_plan"]["reset"]
+    untrimmed = TARGET * (1 + search["untrimmed_error_pct"] / 100)
+    assert untrimmed == pytest.approx(sweep[reset], rel=1e-3)
+
+
+@pytest.mark.parametrize("code", [-1, 16, 6.0, None])
+def test_a_reset_code_out_of_range_fails(code):
+    with pytest.raises(trim.TrimError, match="reset code"):
+        trim.ac_deck(None, code)
+
+
+def test_predicted_codes_stand_in_sizes():
+    plan = netlist.load(SIZES)["trim_plan"]
+    assert set(plan["code"]) == set(plan["cutoff_hz"])
+    assert len(plan["code"]) == 9
+    assert all(0 <= code <= 15 for code in plan["code"].values())
+
+
+# ----------------------------------------------------------------------------
+# Planner arithmetic
+# ----------------------------------------------------------------------------
+
+def test_mim_side_from_capacitance():
+    table = trim.mim(100e-15)
+    # 2 fF/um2 on (w + 0.15) (l + 0.15): 100 fF is a 7.07 um square less 0.15 um
+    assert table["w"] == table["l"] == pytest.approx(math.sqrt(50) - 0.15, abs=0.01)
+    assert trim.mim_capacitance(table) == pytest.approx(100e-15, rel=0.005)
+
+
+def test_mim_below_the_smallest_fails():
+    with pytest.raises(trim.TrimError, match="below the smallest"):
+        trim.mim(1e-15)
+
+
+def test_c1_float_puts_node_x_at_twice_node_y():
+    c2, ground, load, p_x, p_y = 200e-15, 1.2e-12, 0.75e-12, 100e-15, 170e-15
+    c1 = trim.c1_float_for(c2, ground, load, p_x, p_y)
+    node_y = c2 + ground / 2 + load + p_y
+    node_x = c1 + ground / 2 + p_x
+    assert node_x == pytest.approx(2 * node_y)
+    # by hand: 2 (0.2 + 0.6 + 0.75 + 0.17) - 0.6 - 0.1 = 2.74 pF
+    assert c1 == pytest.approx(2.74e-12)
+
+
+@pytest.mark.parametrize("which", ["c2", "unit", "c1"])
+def test_array_parts_must_be_positive(which):
+    values = {"c2": 200e-15, "unit": 70e-15, "c1": 2e-12}
+    values[which] = -1e-15
+    with pytest.raises(trim.TrimError, match="comes out at"):
+        trim.array_sizes(values["c2"], values["unit"], values["c1"], 1.2e-12)
+
+
+def test_strength_recovers_a_and_c0():
+    a, c0, cu = 2e-6, 2.4e-12, 0.07e-12
+    found = {"first_cutoff_hz": a / c0, "last_cutoff_hz": a / (c0 + 15 * cu)}
+    assert trim.strength(found, cu) == pytest.approx((a, c0))
+
+
+def test_strength_of_a_rising_cutoff_fails():
+    with pytest.raises(trim.TrimError, match="does not fall"):
+        trim.strength({"first_cutoff_hz": 1e6, "last_cutoff_hz": 1.2e6}, 70e-15)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_residual_takes_the_worst_in_either_order(order):
+    start, unit = 2.0e-12, 0.1e-12
+    exact = TARGET * (start + 3 * unit)           # lands on code 3
+    between = TARGET * (start + 7.5 * unit)       # half a step from codes 7 and 8
+    worst = trim.residual([exact, between][::order], start, unit, TARGET, 16)
+    assert worst == pytest.approx(0.5 * unit / (start + 7.5 * unit), rel=0.05)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_place_covers_the_weakest_and_the_strongest(order):
+    strengths = [1.6e-6, 2.0e-6, 2.8e-6][::order]
+    start, unit, worst = trim.place(strengths, TARGET, 16, steps=80)
+    assert min(strengths) / start == pytest.approx(TARGET, rel=0.05)
+    assert max(strengths) / (start + 15 * unit) == pytest.approx(TARGET, rel=0.05)
+    assert worst < 0.03
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_place_covers_a_wiring_offset(order):
+    # the strongest corner again with 20 % more capacitance at code 0 asks for
+    # less C0 than the weakest corner alone, so the plan must start lower
+    plain = [1.6e-6, 2.0e-6, 2.8e-6]
+    wired = [(1.6e-6, 0.2 * 1.6e-6 / TARGET), 2.0e-6, 2.8e-6][::order]
+    start, unit, worst = trim.place(wired, TARGET, 16, steps=80)
+    assert 1.6e-6 / (start + 0.2 * 1.6e-6 / TARGET) == pytest.approx(TARGET, rel=0.05)
+    assert start < trim.place(plain, TARGET, 16, steps=80)[0] * 0.9
+    assert worst < 0.03
+
+
+def test_residual_counts_the_offset():
+    # by hand: 1e-6 / (0.8e-12 + 0.2e-12) = 1 MHz at code 0
+    assert trim.residual([(1e-6, 0.2e-12)], 0.8e-12, 0.1e-12, TARGET, 16) == pytest.approx(0, abs=1e-12)
+    # an offset of 0.23 pF leaves code 0 at 1 / 1.03 of the target; taken
+    # with the wrong sign it would leave 1 / 0.97 - 1 at code 4
+    assert trim.residual([(1e-6, 0.23e-12)], 0.8e-12, 0.1e-12, TARGET, 16) == pytest.approx(1 - 1 / 1.03, rel=1e-9)
+
+
+def test_an_offset_past_the_strength_fails_the_plan():
+    with pytest.raises(trim.TrimError, match="wiring offset"):
+        trim.place([(1e-6, 2e-12), 2e-6], TARGET, 16, steps=10)
+
+
+@pytest.mark.parametrize("text", [None, "", "* no cell here\n.subckt other a b\n.ends\n"])
+def test_a_missing_or_wrong_extraction_fails_the_wiring(tmp_path, text):
+    folder = tmp_path / "extracted"
+    folder.mkdir()
+    for cell in trim.DECK_CELLS[:-1]:
+        (folder / f"{cell}.spice").write_text(f".subckt {cell} a b\n.ends\n")
+    path = folder / "gmc_trim_array.spice"
+    path.unlink()
+    if text is not None:
+        path.write_text(text)
+    with pytest.raises(trim.TrimError, match="gmc_trim_array"):
+        trim.wiring(ROOT, None, netlist.load(SIZES), folder, tmp_path / "build")
+
+
+def test_wiring_just_inside_passes_and_just_past_fails():
+    committed = {"tt_27": (200e-15, 0.85)}
+    inside = {"tt_27": (200e-15 * (1 + 0.99 * trim.WIRING_OFFSET), 0.85 - 0.99 * trim.WIRING_SCALE)}
+    assert trim.wiring_differences(committed, inside) == []
+    for offset, scale in ((1 + 1.01 * trim.WIRING_OFFSET, 0.85), (1 - 1.01 * trim.WIRING_OFFSET, 0.85),
+                          (1, 0.85 + 1.01 * trim.WIRING_SCALE), (1, 0.85 - 1.01 * trim.WIRING_SCALE)):
+        assert len(trim.wiring_differences(committed, {"tt_27": (200e-15 * offset, scale)})) == 1
+
+
+def test_wiring_of_a_missing_corner_fails():
+    assert trim.wiring_differences({"tt_27": (2e-13, 0.85)}, {}) != []
+    assert trim.wiring_differences({}, {"tt_27": (2e-13, 0.85)}) != []
+
+
+@pytest.mark.parametrize("table", [{"tt_27": ["x", 0.85]}, {"tt_27": [186.8]}, {"tt_27": None}])
+def test_garbled_committed_wiring_fails(table):
+    with pytest.raises(trim.TrimError, match="garbled"):
+        trim.committed_wiring({"trim_plan": {"wiring": table}})
+
+
+def test_committed_wiring_reads_femtofarads():
+    assert trim.committed_wiring({"trim_plan": {"wiring": {"tt_27": [186.8, 0.852]}}}) == \
+        {"tt_27": (pytest.approx(186.8e-15), 0.852)}
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_reset_code_holds_both_ends_nearest(order):
+    # by hand: 1 - 1 / (1 + 0.1 n) = 2.5 / (1 + 0.1 n) - 1 at n = 7.5, and
+    # code 8 leaves 0.444 against 0.471 at code 7
+    fits = [(1.0e-6, 1e-12), (2.5e-6, 1e-12)][::order]
+    code, worst = trim.reset_code(fits, 0.1e-12, TARGET, 16)
+    assert code == 8
+    assert worst == pytest.approx(1 - 1 / 1.8, rel=1e-9)
+
+
+def test_reset_code_without_corners_fails():
+    with pytest.raises(trim.TrimError, match="no corner"):
+        trim.reset_code([], 0.1e-12, TARGET, 16)
+
+
+def test_more_bits_leave_less_residual():
+    rows = trim.bit_table([1.6e-6, 2.0e-6, 2.8e-6], TARGET)
+    corners = [row[1] for row in rows]
+    spread = [row[2] for row in rows]
+    assert spread == sorted(spread, reverse=True)
+    assert all(at_corners <= continuous + 1e-9 for at_corners, continuous in zip(corners, spread))
+    # by hand, a continuous spread of 1.75 over 2^n - 1 equal capacitance steps
+    # leaves half a step: at least ln(1.75) / 2 (2^n - 1), were the steps equal
+    # in log, and at most 0.75 / 2 (2^n - 1), the first and largest step
+    for bits, _, residual in rows:
+        steps = 2 ** bits - 1
+        assert 0.98 * math.log(1.75) / (2 * steps) <= residual <= 0.75 / (2 * steps)
