@@ -47,12 +47,16 @@ HAND = {"transconductor": transconductor_hand}
 # Running a deck
 # ----------------------------------------------------------------------------
 
-def deck_body(deck_path, netlist_paths):
-    """The deck less its title, includes and .end, after the cells' netlists."""
-    lines = Path(deck_path).read_text().splitlines()[1:]
-    kept = [line for line in lines if not re.match(r"\s*\.(include|inc|end)\b", line, re.I)]
+def text_body(text, netlist_paths):
+    """A deck's text less its title, includes and .end, after the cells' netlists."""
+    kept = [line for line in text.splitlines()[1:] if not re.match(r"\s*\.(include|inc|end)\b", line, re.I)]
     cells = [Path(path).read_text() for path in netlist_paths]
     return "\n".join(cells + kept)
+
+
+def deck_body(deck_path, netlist_paths):
+    """The deck less its title, includes and .end, after the cells' netlists."""
+    return text_body(Path(deck_path).read_text(), netlist_paths)
 
 
 def run(root, name, corner, folder):

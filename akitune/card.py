@@ -50,12 +50,18 @@ def header_parameters(lines):
     return [line for line in lines if re.match(r"\s*\.param\b", line, re.I)]
 
 
-def with_temperature(lines, temp):
-    """The header's lines with its one .temp line set to temp."""
+def temperature_line(lines):
+    """Index of the header's one .temp line."""
     found = [index for index, line in enumerate(lines) if re.match(r"\s*\.temp\b", line, re.I)]
     if len(found) != 1:
         raise spice.SpiceError(f"the header holds {len(found)} .temp lines, not one")
-    return [f".temp {temp:g}" if index == found[0] else line for index, line in enumerate(lines)]
+    return found[0]
+
+
+def with_temperature(lines, temp):
+    """The header's lines with its one .temp line set to temp."""
+    index = temperature_line(lines)
+    return [f".temp {temp:g}" if number == index else line for number, line in enumerate(lines)]
 
 
 def resistor_corner(header_text):
@@ -132,10 +138,12 @@ def run_held(bench_path, environ=os.environ):
     folder = _environment(environ, HELD_NEEDED)
     header_text = Path(environ["SIGNOFF_HEADER"]).read_text()
     corner = resistor_corner(header_text)
-    found = re.findall(r"(?m)^\s*\.temp\s+(\S+)", header_text)
-    if len(found) != 1:
-        raise spice.SpiceError(f"the header holds {len(found)} .temp lines, not one")
-    temp = float(found[0])
+    lines = header_text.splitlines()
+    words = lines[temperature_line(lines)].split()
+    try:
+        temp = float(words[1])
+    except (IndexError, ValueError):
+        raise spice.SpiceError(f"the header's .temp line gives no temperature: {' '.join(words)!r}") from None
     scale = models.card_factor(temp, corner)
     text = deck(environ["SIGNOFF_HEADER"], environ["SIGNOFF_NETLIST"], bench_path, scale, folder / "search")
     printed, _ = simulate(text, folder / "search", "card", environ)

@@ -87,8 +87,7 @@ def _size(args):
     if args.check:
         rebuilt = root / "build" / "size" / SIZES.name
         size.write(sizes, rebuilt)
-        found = size.differences({key: value for key, value in committed.items() if key not in trim.PLAN_KEYS},
-                                 sizes)
+        found = size.differences(trim.unplanned(committed), sizes)
         for line in found:
             print(f"akitune size: {line}")
         if found:

@@ -142,12 +142,14 @@ def model_lines(corner, pdk_root=None, kit="sky130", res_scale=1.0, folder=None,
                "parameters_cap_nom":       f"parameters_cap_{nominal[corner.cap]}",
                "res_typical__cap_typical": f"res_{legacy[corner.res]}__cap_{legacy[corner.cap]}"}
     lines = [] if seed is None else [f".option seed={seed}"]
+    switched = False
     for line in section[1].splitlines():
         line = line.strip()
         if not line or line.startswith("*"):
             continue
         if seed is not None and line.lower().replace(" ", "") == ".parammc_mm_switch=0":
             line = ".param MC_MM_SWITCH=1"
+            switched = True
         if line.lower().startswith(".include"):
             name = line.split(None, 1)[1].strip().strip("\"'")
             for old, new in swaps.items():
@@ -159,6 +161,8 @@ def model_lines(corner, pdk_root=None, kit="sky130", res_scale=1.0, folder=None,
                 target = scaled_resistor_parameters(target, res_scale, folder)
             line = f'.include "{target}"'
         lines.append(line)
+    if seed is not None and not switched:
+        raise SpiceError(f"{library} section {corner.process} sets no MC_MM_SWITCH, so seed {seed} would draw no mismatch")
     return lines
 
 

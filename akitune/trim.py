@@ -331,9 +331,7 @@ def fixed_deck(spec, load):
 def deck_body(root, text, netlists=None):
     """A deck's text with every cell's netlist put in front of it."""
     folder = Path(netlists) if netlists else Path(root) / "netlist"
-    cells = [(folder / f"{cell}.spice").read_text() for cell in DECK_CELLS]
-    kept = [line for line in text.splitlines() if not re.match(r"\s*\.(include|end)\b", line, re.I)]
-    return "\n".join(cells + kept)
+    return bench.text_body(text, [folder / f"{cell}.spice" for cell in DECK_CELLS])
 
 
 # ----------------------------------------------------------------------------
@@ -363,13 +361,13 @@ def strength(found, unit):
 
 def _triples(strengths):
     """(A, offset, scale) for every strength; a bare strength has no wiring."""
-    found = []
-    for item in strengths:
-        if isinstance(item, (int, float)):
-            found.append((item, 0.0, 1.0))
-        else:
-            found.append((item[0], item[1], item[2] if len(item) > 2 else 1.0))
-    return found
+    return [(item, 0.0, 1.0) if isinstance(item, (int, float)) else tuple(item) for item in strengths]
+
+
+def nearest_code(value, begin, unit, target, codes):
+    """(code, cutoff) of f(n) = A / (C0 + n Cu) nearest the target."""
+    code = min(range(codes), key=lambda n: abs(value / (begin + n * unit) - target))
+    return code, value / (begin + code * unit)
 
 
 def residual(strengths, start, unit, target, codes):
@@ -634,13 +632,11 @@ def plan(root, spec, sizes, build, jobs=None, wired=None):
     for name, pairs in ends.items():
         value = sum(pair[0] for pair in pairs) / len(pairs)
         begin = sum(pair[1] for pair in pairs) / len(pairs)
-        code = min(range(codes), key=lambda n: abs(value / (begin + n * unit_new) - target))
-        predicted[name] = (code, value / (begin + code * unit_new))
+        predicted[name] = nearest_code(value, begin, unit_new, target, codes)
         fits.append((value, begin))
         if name in wired:
             offset, scale = wired[name]
-            code = min(range(codes), key=lambda n: abs(value / (begin + offset + n * scale * unit_new) - target))
-            predicted_wired[name] = (code, value / (begin + offset + code * scale * unit_new))
+            predicted_wired[name] = nearest_code(value, begin + offset, scale * unit_new, target, codes)
     reset, untrimmed = reset_code(fits, unit_new, target, codes)
     sizes["trim_plan"] = {"origin": "predicted codes of akitune plan at the middle ADC load, and the cutoff "
                                     "each gives by the fitted strength; reset is the code held before a search",
@@ -760,3 +756,8 @@ PLAN_KEYS = ("gmc_trim_array", "gmc_lpf", "trim_plan")
 
 def planned(sizes):
     return {key: sizes[key] for key in PLAN_KEYS if key in sizes}
+
+
+def unplanned(sizes):
+    """The sizing step's part of sizes.json, without the plan's."""
+    return {key: value for key, value in sizes.items() if key not in PLAN_KEYS}

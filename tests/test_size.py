@@ -33,7 +33,7 @@ def sized():
 
 def test_committed_sizes_are_rebuilt(tmp_path):
     committed = json.loads((ROOT / "design" / "gmc_lpf" / "sizes.json").read_text())
-    committed = {key: value for key, value in committed.items() if key not in trim.PLAN_KEYS}
+    committed = trim.unplanned(committed)
     rebuilt = size.size(SPEC, CARDS, lambda sizes: runner_in(tmp_path, sizes))[0]
     assert size.differences(committed, rebuilt) == []
 

@@ -227,6 +227,21 @@ def test_model_lines_missing_section(tmp_path):
         spice.model_lines(TT_27, pdk_root=tmp_path)
 
 
+@pytest.mark.parametrize("switch, fails", [(".param mc_mm_switch=0", False), ("", True)])
+def test_a_seed_needs_the_mismatch_switch(tmp_path, switch, fails):
+    library = tmp_path / "sky130A" / "libs.tech" / "combined" / "sky130.lib.spice"
+    library.parent.mkdir(parents=True)
+    library.write_text(f".lib tt\n{switch}\n.param corner_factor=1\n.endl tt\n")
+    if fails:
+        with pytest.raises(SpiceError, match="no MC_MM_SWITCH"):
+            spice.model_lines(TT_27, pdk_root=tmp_path, seed=3)
+    else:
+        lines = spice.model_lines(TT_27, pdk_root=tmp_path, seed=3)
+        assert lines[0] == ".option seed=3" and ".param MC_MM_SWITCH=1" in lines
+    # without a seed the section is taken as it stands
+    assert ".param MC_MM_SWITCH=1" not in spice.model_lines(TT_27, pdk_root=tmp_path)
+
+
 # ----------------------------------------------------------------------------
 # Kit models
 # ----------------------------------------------------------------------------

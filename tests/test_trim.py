@@ -285,7 +285,7 @@ def test_place_covers_a_wiring_offset(order):
     # the strongest corner again with 20 % more capacitance at code 0 asks for
     # less C0 than the weakest corner alone, so the plan must start lower
     plain = [1.6e-6, 2.0e-6, 2.8e-6]
-    wired = [(1.6e-6, 0.2 * 1.6e-6 / TARGET), 2.0e-6, 2.8e-6][::order]
+    wired = [(1.6e-6, 0.2 * 1.6e-6 / TARGET, 1.0), 2.0e-6, 2.8e-6][::order]
     start, unit, worst = trim.place(wired, TARGET, 16, steps=80)
     assert 1.6e-6 / (start + 0.2 * 1.6e-6 / TARGET) == pytest.approx(TARGET, rel=0.05)
     assert start < trim.place(plain, TARGET, 16, steps=80)[0] * 0.9
@@ -294,15 +294,20 @@ def test_place_covers_a_wiring_offset(order):
 
 def test_residual_counts_the_offset():
     # by hand: 1e-6 / (0.8e-12 + 0.2e-12) = 1 MHz at code 0
-    assert trim.residual([(1e-6, 0.2e-12)], 0.8e-12, 0.1e-12, TARGET, 16) == pytest.approx(0, abs=1e-12)
+    assert trim.residual([(1e-6, 0.2e-12, 1.0)], 0.8e-12, 0.1e-12, TARGET, 16) == pytest.approx(0, abs=1e-12)
     # an offset of 0.23 pF leaves code 0 at 1 / 1.03 of the target; taken
     # with the wrong sign it would leave 1 / 0.97 - 1 at code 4
-    assert trim.residual([(1e-6, 0.23e-12)], 0.8e-12, 0.1e-12, TARGET, 16) == pytest.approx(1 - 1 / 1.03, rel=1e-9)
+    assert trim.residual([(1e-6, 0.23e-12, 1.0)], 0.8e-12, 0.1e-12, TARGET, 16) == pytest.approx(1 - 1 / 1.03, rel=1e-9)
+    # a scale of 0.5 halves the step: code 4 then lands on 1.0 pF, where a
+    # full step needs code 2
+    assert trim.residual([(1e-6, 0.0, 0.5)], 0.8e-12, 0.1e-12, TARGET, 16) == pytest.approx(0, abs=1e-12)
+    assert trim.nearest_code(1e-6, 0.8e-12, 0.5 * 0.1e-12, TARGET, 16) == (4, pytest.approx(TARGET))
+    assert trim.nearest_code(1e-6, 0.8e-12, 0.1e-12, TARGET, 16) == (2, pytest.approx(TARGET))
 
 
 def test_an_offset_past_the_strength_fails_the_plan():
     with pytest.raises(trim.TrimError, match="wiring offset"):
-        trim.place([(1e-6, 2e-12), 2e-6], TARGET, 16, steps=10)
+        trim.place([(1e-6, 2e-12, 1.0), 2e-6], TARGET, 16, steps=10)
 
 
 @pytest.mark.parametrize("text", [None, "", "* no cell here\n.subckt other a b\n.ends\n"])
