@@ -8,7 +8,7 @@ import sys
 
 import klayout.db as db
 
-HEADER = "guard ring missing or open around the NMOS devices"
+HEADER = "guard ring missing, open or cut"
 
 # SKY130 GDS layers
 DIFF     = (65, 20)
@@ -17,7 +17,17 @@ POLY     = (66, 20)
 POLY_RES = (66, 13)
 LICON    = (66, 44)
 NWELL    = (64, 20)
+NSDM     = (93, 44)
 PSDM     = (94, 20)
+
+# Widest tap run (um) still read as the remains of a cut wall
+STUB_WIDTH = 2.0
+
+# device kinds: singular, plural
+NMOS     = ("NMOS gate", "NMOS gates")
+PMOS     = ("PMOS gate", "PMOS gates")
+RESISTOR = ("resistor body", "resistor bodies")
+KINDS    = (NMOS, PMOS, RESISTOR)
 
 
 class GuardRingError(Exception):
@@ -44,6 +54,7 @@ def _load(gds_path, cell):
     return layout, top
 
 
+# Placed cells are read flat, so a top cell answers for every device below it
 def _region(layout, top, layer):
     index = layout.find_layer(*layer)
     if index is None:
@@ -51,14 +62,116 @@ def _region(layout, top, layer):
     return db.Region(top.begin_shapes_rec(index)).merged()
 
 
-def _holes(ring):
+# ----------------------------------------------------------------------------
+# Text
+# ----------------------------------------------------------------------------
+
+def _um(value):
+    return f"{value:.3f}".rstrip("0").rstrip(".")
+
+
+def _box(box, dbu):
+    box = box.to_dtype(dbu)
+    return (f"({_um(box.left)}, {_um(box.bottom)}; "
+            f"{_um(box.right)}, {_um(box.top)}) um")
+
+
+def _count(count, kind):
+    return f"{count} {kind[0] if count == 1 else kind[1]}"
+
+
+def _devices(counts, every=False):
+    parts = [_count(count, kind) for kind, count in counts if count or every]
+    if len(parts) < 2:
+        return "".join(parts)
+    return ", ".join(parts[:-1]) + " and " + parts[-1]
+
+
+# ----------------------------------------------------------------------------
+# Rings of one tap type
+# ----------------------------------------------------------------------------
+
+def _compartments(walls):
     holes = db.Region()
-    for polygon in ring.each():
-        if polygon.holes() == 0:
+    for polygon in walls.each():
+        if polygon.holes():
+            hull = db.Polygon(list(polygon.each_point_hull()))
+            holes += db.Region(hull) - db.Region(polygon)
+    return sorted((holes.merged() - walls).each(), key=_place)
+
+
+def _place(polygon):
+    return polygon.bbox().bottom, polygon.bbox().left
+
+
+def _smallest(polygons, box):
+    found = [polygon for polygon in polygons if box.inside(polygon.bbox())]
+    return min(found, key=lambda polygon: (polygon.bbox().area(),
+                                           _place(polygon)), default=None)
+
+
+def _bbox(devices):
+    box = db.Box()
+    for _, region in devices:
+        box += region.bbox()
+    return box
+
+
+def _check_tap(tap, walls, devices, licon, dbu):
+    """Problems of the tap rings of one type around their own devices."""
+    problems = []
+    rings = sorted(walls.each(), key=_place)
+    compartments = _compartments(walls)
+
+    for ring in rings:
+        if (db.Region(ring) & licon).is_empty():
+            problems.append(f"{tap} ring {_box(ring.bbox(), dbu)} "
+                            "has no licon contact")
+
+    # A cut wall leaves tap runs that end or float inside one compartment,
+    # which then reaches round both sides of them. Closing a compartment by
+    # STUB_WIDTH fills such runs and leaves a ring of whole walls as drawn.
+    half = round(STUB_WIDTH / 2 / dbu)
+    for compartment in compartments:
+        area = db.Region(compartment)
+        stubs = (area.sized(half).sized(-half) - area) & walls
+        if stubs.is_empty():
             continue
-        hull = db.Polygon(list(polygon.each_point_hull()))
-        holes += db.Region(hull) - db.Region(polygon)
-    return holes.merged()
+        ring = _smallest(rings, compartment.bbox())
+        held = [(kind, region.inside(area)) for kind, region in devices]
+        counts = [(kind, region.count()) for kind, region in held]
+        text = (f"{tap} ring {_box(ring.bbox(), dbu)} has a cut wall "
+                f"{_box(stubs.bbox(), dbu)}")
+        if any(count for _, count in counts):
+            text += (f": {_devices(counts)} in {_box(_bbox(held), dbu)} "
+                     "share one compartment")
+        problems.append(text)
+
+    # devices outside every compartment, by the smallest ring round them
+    inner = db.Region()
+    for compartment in compartments:
+        inner.insert(compartment)
+    loose = {}
+    for kind, region in devices:
+        for device in region.not_inside(inner).each():
+            ring = _smallest(rings, device.bbox())
+            number = -1 if ring is None else rings.index(ring)
+            found = loose.setdefault(number, {})
+            found.setdefault(kind, db.Region()).insert(device)
+
+    for number in sorted(loose):
+        ring = None if number < 0 else rings[number]
+        found = loose[number]
+        counts = [(kind, found[kind].count()) for kind in KINDS
+                  if kind in found]
+        where = _box(_bbox(found.items()), dbu)
+        if ring is None:
+            problems.append(f"no {tap} ring round {_devices(counts)} "
+                            f"in {where}")
+        else:
+            problems.append(f"{tap} ring {_box(ring.bbox(), dbu)} does not "
+                            f"hold {_devices(counts)} in {where}")
+    return problems
 
 
 # ----------------------------------------------------------------------------
@@ -70,39 +183,31 @@ def _evaluate(gds_path, cell):
     layers = {name: _region(layout, top, layer) for name, layer in (
         ("diff", DIFF), ("tap", TAP), ("poly", POLY),
         ("poly_res", POLY_RES), ("licon", LICON), ("nwell", NWELL),
-        ("psdm", PSDM))}
+        ("nsdm", NSDM), ("psdm", PSDM))}
 
-    gates = ((layers["diff"] & layers["poly"])
-             - layers["nwell"] - layers["psdm"]).merged()
+    # Whole gates are kept, so one that reaches into a wall is not clipped
+    # by the wall's implant and still counts as outside its compartment.
+    gates = (layers["diff"] & layers["poly"]).merged()
+    nmos = gates.interacting(gates - layers["nwell"] - layers["psdm"])
+    pmos = gates.interacting(gates & layers["nwell"] & layers["psdm"])
     # The poly resistor ID marks the body of every poly resistor type. Magic
     # extends it 0.08 um into each head, which stays in the same compartment.
     resistors = (layers["poly"] & layers["poly_res"]).merged()
-    ring = ((layers["tap"] & layers["psdm"]) - layers["nwell"]).merged()
-    holes = _holes(ring)
+    # Walls that meet only at a corner are kept apart, because diffusion
+    # touching at a point does not close a ring.
+    ptap = ((layers["tap"] & layers["psdm"]) - layers["nwell"]).merged(True, 0)
+    ntap = (layers["tap"] & layers["nsdm"] & layers["nwell"]).merged(True, 0)
 
-    problems = []
-    if gates.is_empty() and resistors.is_empty():
-        problems.append(f"no NMOS gate or resistor body found in cell {cell}")
-    if ring.is_empty():
-        problems.append("no p-tap ring found (tap and psdm outside nwell)")
-    else:
-        if (layers["licon"] & ring).is_empty():
-            problems.append("p-tap ring has no licon contact")
-        if holes.is_empty():
-            problems.append("p-tap ring is open, it encloses no area")
+    counts = {NMOS: nmos.count(), PMOS: pmos.count(),
+              RESISTOR: resistors.count()}
+    if not any(counts.values()):
+        return counts, [HEADER, "no NMOS gate, PMOS gate or resistor body "
+                                f"found in cell {cell}"]
 
-    # devices outside an open or missing ring are already covered above
-    if not holes.is_empty():
-        outside = gates.not_inside(holes).count()
-        if outside:
-            problems.append(f"{outside} of {gates.count()} NMOS gates lie "
-                            "outside the p-tap ring")
-        outside = resistors.not_inside(holes).count()
-        if outside:
-            problems.append(f"{outside} of {resistors.count()} resistor "
-                            "bodies lie outside the p-tap ring")
-
-    counts = (gates.count(), resistors.count())
+    problems = _check_tap("p-tap", ptap, [(NMOS, nmos), (RESISTOR, resistors)],
+                          layers["licon"], layout.dbu)
+    problems += _check_tap("n-tap", ntap, [(PMOS, pmos)],
+                           layers["licon"], layout.dbu)
     return counts, [HEADER] + problems if problems else []
 
 
@@ -122,14 +227,14 @@ def check(gds_path, cell):
 def main(argv=None):
     parser = argparse.ArgumentParser(
         prog="python3 -m akitune.guard_ring",
-        description="Check the substrate guard ring around NMOS gates "
-                    "and resistor bodies.")
+        description="Check the p-tap rings around NMOS gates and resistor "
+                    "bodies and the n-tap rings around PMOS gates.")
     parser.add_argument("gds", help="GDS file")
     parser.add_argument("cell", help="top cell name")
     args = parser.parse_args(argv)
 
     try:
-        (gates, resistors), problems = _evaluate(args.gds, args.cell)
+        counts, problems = _evaluate(args.gds, args.cell)
     except GuardRingError as error:
         print(f"guard ring check failed: {error}")
         return 2
@@ -137,8 +242,8 @@ def main(argv=None):
     if problems:
         print("\n".join(problems))
         return 1
-    print(f"guard ring closed around {gates} NMOS gates "
-          f"and {resistors} resistor bodies")
+    print("guard rings closed around "
+          + _devices([(kind, counts[kind]) for kind in KINDS], every=True))
     return 0
 
 
