@@ -16,7 +16,6 @@ SIZES  = Path("design") / "gmc_lpf" / "sizes.json"
 REPORT = Path("design") / "gmc_lpf" / "sizing.md"
 PLAN   = Path("design") / "gmc_lpf" / "trim.md"
 AC     = Path("benches") / "ac.sp"
-AC_CELLS = Path("benches") / "ac_cells.sp"
 
 
 def _corners(root, names=None):
@@ -114,19 +113,19 @@ def _plan(args):
     sizes = netlist.load(root / SIZES)
     build = root / "build" / "plan"
     committed = trim.committed_wiring(sizes)
-    measured, runs = {}, 0
+    measured, runs, pairs = {}, 0, {}
     if args.extracted:
-        measured, runs = trim.wiring(root, spec, sizes, root / args.extracted, build / "wiring", jobs=args.jobs)
+        measured, runs, pairs = trim.wiring(root, spec, sizes, root / args.extracted, build / "wiring",
+                                            jobs=args.jobs)
     wired = committed if args.check or not measured else measured
     planned, figures = trim.plan(root, spec, sizes, build, jobs=args.jobs, wired=wired)
     figures["runs"] += runs
+    figures["pairs"] = pairs
     deck = trim.ac_deck(spec, planned["trim_plan"]["reset"])
-    cells = trim.cells_deck(spec, planned["trim_plan"]["reset"], planned)
     if args.check:
         found = size.differences(trim.planned(sizes), trim.planned(planned))
-        for path, text in ((AC, deck), (AC_CELLS, cells)):
-            if not (root / path).is_file() or (root / path).read_text() != text:
-                found.append(f"{path} differs from the deck that akitune.trim writes")
+        if not (root / AC).is_file() or (root / AC).read_text() != deck:
+            found.append(f"{AC} differs from the deck that akitune.trim writes")
         if measured:
             found += trim.wiring_differences(committed, measured)
         for line in found:
@@ -134,7 +133,7 @@ def _plan(args):
         if found:
             print(f"akitune plan: the committed plan differs from the rebuilt one; run akitune plan and commit it")
             return 1
-        print(f"akitune plan: the trim array, predicted codes, {AC} and {AC_CELLS} agree with a new plan "
+        print(f"akitune plan: the trim array, predicted codes and {AC} agree with a new plan "
               f"({figures['runs']} ngspice runs)")
         return 0
     size.write(planned, root / SIZES)
@@ -142,8 +141,7 @@ def _plan(args):
         netlist.write(root / SIZES, cell, root / "netlist" / f"{cell}.spice")
     (root / PLAN).write_text(trim.render(spec, planned, figures))
     (root / AC).write_text(deck)
-    (root / AC_CELLS).write_text(cells)
-    print(f"akitune plan: wrote {SIZES}, {PLAN}, {AC} and {AC_CELLS} from {figures['runs']} ngspice runs")
+    print(f"akitune plan: wrote {SIZES}, {PLAN} and {AC} from {figures['runs']} ngspice runs")
     return 0
 
 
@@ -173,7 +171,7 @@ def main(argv=None):
     planned.add_argument("--spec", default=str(SPEC))
     planned.add_argument("--check", action="store_true", help="plan again and compare with the committed plan")
     planned.add_argument("--extracted", default=None,
-                         help="folder of the drawn cells' extracted netlists, whose wiring the codes then cover")
+                         help="folder of the block's extraction (gmc_lpf.spice), whose wiring the codes then cover")
     compared = commands.add_parser("compare", help="hand predictions beside ngspice, with tolerances")
     compared.add_argument("--corners", default=None, help="comma-separated corner names (default: all)")
     args = parser.parse_args(argv)

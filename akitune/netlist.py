@@ -68,8 +68,11 @@ BITS = 4
 def _trim_array():
     """Fixed and switched capacitors of both integrators.
 
-    C2's bit k is 2^k units on each side of node Y, C1's twice that on node
-    X, each unit a grounded MIM behind an NMOS switch to vss. The fixed
+    C2's bit k is 2^k differential units on node Y, C1's twice that on node
+    X. A unit is two half-unit MIMs of opposite orientation, each floating
+    between one side and a plate node that a transmission gate joins to the
+    other side, so the bottom plates load both sides alike. The gate's PMOS
+    takes the bit's complement from an inverter of the array. The fixed
     parts float between the sides, split in two halves of opposite plate
     orientation, and keep a grounded part on every side. A MIM's top plate
     is its first node.
@@ -79,12 +82,18 @@ def _trim_array():
     for node in ("xp", "xn", "yp", "yn"):
         entries.append((f"xg{node}", "ground", [node, "vss"]))
     for bit in range(BITS):
+        entries.append((f"xin{bit}", "inverter_n", [f"trimb{bit}", f"trim{bit}", "vss", "vss"]))
+        entries.append((f"xip{bit}", "inverter_p", [f"trimb{bit}", f"trim{bit}", "vdd", "vdd"]))
+    for bit in range(BITS):
         for node, share in (("x", 2), ("y", 1)):
-            for side in ("p", "n"):
+            for side, other in (("p", "n"), ("n", "p")):
                 plate = f"u{node}{bit}{side}"
                 copies = share * 2 ** bit
                 entries.append((f"xc{node}{bit}{side}", "unit", [f"{node}{side}", plate], copies))
-                entries.append((f"xs{node}{bit}{side}", "switch", [plate, f"trim{bit}", "vss", "vss"], copies))
+                entries.append((f"xsn{node}{bit}{side}", "switch_n", [plate, f"trim{bit}", f"{node}{other}", "vss"],
+                                copies))
+                entries.append((f"xsp{node}{bit}{side}", "switch_p", [plate, f"trimb{bit}", f"{node}{other}", "vdd"],
+                                copies))
     return entries
 
 
@@ -102,7 +111,7 @@ TOPOLOGY["gmc_lpf"] = [
     ("xcmy",  "cell:gmc_cmfb",           ["outp", "outn", "vcm", "vcmfby", "vbn", "vbp", "vdd", "vss"]),
     ("xbias", "cell:gmc_bias",           ["vbn", "vbp", "vdd", "vss"]),
     ("xvcm",  "cell:gmc_vcm",            ["vcm", "vdd", "vss"]),
-    ("xtrim", "cell:gmc_trim_array",     ["xp", "xn", "outp", "outn", "trim0", "trim1", "trim2", "trim3", "vss"]),
+    ("xtrim", "cell:gmc_trim_array",     ["xp", "xn", "outp", "outn", "trim0", "trim1", "trim2", "trim3", "vdd", "vss"]),
 ]
 
 KIT_MOS = ("sky130_fd_pr__nfet_01v8", "sky130_fd_pr__pfet_01v8")

@@ -11,13 +11,15 @@ from . import bench, models, netlist, report, size, spice
 MIM      = "sky130_fd_pr__cap_mim_m3_1"
 MIM_AREA = 2e-15        # F/um2 of cap_mim_m3_1, whose w and l grow by 0.15 um
 MIM_GROW = 0.15         # um
-SWITCH   = (1.0, 0.15)  # W, L of one unit's switch (um)
+SWITCH   = (1.0, 0.15)  # W, L of each transmission gate device, one per half-unit (um)
+INVERTER = (1.0, 0.15)  # W, L of the bit inverters' devices (um)
 PLANNED_SPREAD = 1.76   # first cut of the cutoff spread, before any run
 C2_FLOAT_LEAST = 2 * MIM_AREA * 3.15 ** 2     # F differential, two MIM of 3 um
 FIRST_CODE, LAST_CODE = 0, 15
 SEARCH_SWEEP = "ac dec 50 10k 10meg"
 MEASURE_SWEEP = "ac dec 50 1k 10meg"
 DECK_CELLS = ("gmc_transconductor", "gmc_cmfb", "gmc_bias", "gmc_vcm", "gmc_trim_array", "gmc_lpf")
+TOP = "gmc_lpf"
 
 
 class TrimError(Exception):
@@ -51,22 +53,29 @@ def c1_float_for(c2_float, grounded_side, load_mid, p_x, p_y):
 
 
 def array_sizes(c2_float, unit, c1_float, grounded_side):
-    """sizes.json table of gmc_trim_array; unit is C2's differential step."""
+    """sizes.json table of gmc_trim_array; unit is C2's differential step.
+
+    A step is two half-unit MIMs of opposite orientation, each in series
+    with a transmission gate between the sides.
+    """
     for name, value in (("C2's floating part", c2_float), ("C1's floating part", c1_float), ("the unit", unit)):
         if value <= 0:
             raise TrimError(f"{name} comes out at {1e15 * value:.1f} fF")
-    return {"ports":    ["xp", "xn", "yp", "yn", "trim0", "trim1", "trim2", "trim3", "vss"],
-            "c1_float": mim(c1_float / 2),
-            "c2_float": mim(c2_float / 2),
-            "ground":   mim(grounded_side),
-            "unit":     mim(2 * unit),
-            "switch":   {"model": size.NFET, "w": SWITCH[0], "l": SWITCH[1], "m": 1}}
+    return {"ports":      ["xp", "xn", "yp", "yn", "trim0", "trim1", "trim2", "trim3", "vdd", "vss"],
+            "c1_float":   mim(c1_float / 2),
+            "c2_float":   mim(c2_float / 2),
+            "ground":     mim(grounded_side),
+            "unit":       mim(unit / 2),
+            "switch_n":   {"model": size.NFET, "w": SWITCH[0], "l": SWITCH[1], "m": 1},
+            "switch_p":   {"model": size.PFET, "w": SWITCH[0], "l": SWITCH[1], "m": 1},
+            "inverter_n": {"model": size.NFET, "w": INVERTER[0], "l": INVERTER[1], "m": 1},
+            "inverter_p": {"model": size.PFET, "w": INVERTER[0], "l": INVERTER[1], "m": 1}}
 
 
 def drawn(sizes):
-    """C2's floating part, its differential unit and C1's floating part as drawn."""
+    """C2's floating part, its differential unit, C1's floating part and the grounded part as drawn."""
     table = sizes["gmc_trim_array"]
-    return (2 * mim_capacitance(table["c2_float"]), mim_capacitance(table["unit"]) / 2,
+    return (2 * mim_capacitance(table["c2_float"]), 2 * mim_capacitance(table["unit"]),
             2 * mim_capacitance(table["c1_float"]), mim_capacitance(table["ground"]))
 
 
@@ -285,38 +294,6 @@ def ac_deck(spec, reset_code):
     return "\n".join(lines)
 
 
-def cells_deck(spec, reset_code, sizes):
-    """The ac bench with gmc_lpf's instances at the top, so that every cell is held by the bench.
-
-    The top's ports become the bench's nets and its inner nets keep their
-    names, so the starting points lose their xdut prefix.
-    """
-    text = ac_deck(spec, reset_code)
-    top = netlist.lines(sizes, "gmc_lpf")
-    ports = top[0].split()[2:]
-    deck_line = next(line for line in text.splitlines() if line.startswith("xdut "))
-    nets = dict(zip(ports, deck_line.split()[1:-1]))
-    if len(nets) != len(ports):
-        raise TrimError(f"the bench's gmc_lpf line has {len(deck_line.split()) - 2} nets for {len(ports)} ports")
-    body = []
-    for line in top[1:-1]:
-        words = line.split()
-        body.append(" ".join([words[0], *(nets.get(net, net) for net in words[1:-1]), words[-1]]))
-    found = []
-    for line in text.splitlines():
-        if line.startswith("xdut "):
-            found += ["* filter under test, its cells at the top", *body]
-        elif line == "* filter under test":
-            continue
-        elif line.startswith(".include") and line.endswith("gmc_lpf.spice"):
-            continue
-        elif line.startswith("* ac.sp "):
-            found.append("* ac_cells.sp   ac bench with the filter's cells at the top")
-        else:
-            found.append(line.replace("v(xdut.", "v("))
-    return "\n".join(found)
-
-
 def fixed_deck(spec, load):
     """Planner run: the filter at codes 0 and 15 with the array as sized."""
     lines = ["* planner run at codes 0 and 15",
@@ -338,10 +315,105 @@ def deck_body(root, text, netlists=None):
 # Planner runs
 # ----------------------------------------------------------------------------
 
-def run_fixed(root, spec, corner, load, folder, netlists, seed=None, scale=1.0):
-    """Cutoff and Q at codes 0 and 15 of the filter as sized."""
+SWITCH_DECK = """* transmission gate of one unit MIM, on, its channel at the output common mode
+vdd      vdd   0     {{vdd}}
+von      gate  0     {{vdd}}
+vcha     a     0     {channel:g}
+vchb     b     0     {channel:g}
+xn       a     gate  b     0     {nfet} w={wn:g} l={ln:g}
+xp       a     0     b     vdd   {pfet} w={wp:g} l={lp:g}
+.control
+op
+let r_on = 1/(abs(@m.xn.m{nfet}[gds]) + abs(@m.xp.m{pfet}[gds]))
+print r_on
+.endc
+"""
+
+CMFB_DECK = Path("benches") / "cmfb.sp"
+PAIRS = (("xp", "xn"), ("outp", "outn"), ("inp", "inn"))
+
+# The previous plan, with grounded units and end codes that covered the cells
+# with and without their wiring
+PREVIOUS = {"commit": "6945e82", "step_pct": 4.6, "worst_pct": 1.97}
+
+
+def switch_resistance(root, spec, sizes, corner, folder):
+    """On-resistance in ohm of one finger pair of the transmission gate."""
+    table = sizes["gmc_trim_array"]
+    nfet, pfet = table["switch_n"], table["switch_p"]
+    body = SWITCH_DECK.format(channel=spec.common_mode.output, nfet=nfet["model"], pfet=pfet["model"],
+                              wn=nfet["w"], ln=nfet["l"], wp=pfet["w"], lp=pfet["l"])
+    return spice.run(body, folder, corner, want=("r_on",)).values["r_on"]
+
+
+def q_shift_hand(r_on, unit, strength_hz_f, pole_hz, codes, ratio=0.5):
+    """dQ/Q at the last code from the gates' resistance, by hand.
+
+    A MIM C behind R takes s C / (1 + s R C), about s C - s^2 R C^2, whose
+    loss at w is G = w^2 R C^2. With one finger for each MIM the sum over the
+    units that are on is w^2 tau C_on with tau = R C. Node Y holds C_on and
+    node X twice that, and Gm = 2 pi sqrt(2) A. The s^3 terms add damping
+    G_Y + (C2 / C1) G_X, and node X's s^2 term lowers Q by G_X / 2 more, so
+    dQ/Q = -(G_Y + (C2 / C1 + 1/2) G_X) / Gm, with ratio = C2 / C1.
+    """
+    omega = 2 * math.pi * pole_hz
+    gm = 2 * math.pi * math.sqrt(2) * strength_hz_f
+    tau = r_on * unit / 2
+    c_y = (codes - 1) * unit
+    g_y = omega ** 2 * tau * c_y
+    g_x = 2 * g_y
+    return -(g_y + (ratio + 0.5) * g_x) / gm
+
+
+def shorted_gates(text):
+    """A trim array netlist with every transmission gate a 1 mOhm short, for a what-if run.
+
+    The short stands where the gate's PMOS stands, and the NMOS goes; the
+    product's netlists never hold it.
+    """
+    lines, count = [], 0
+    for line in text.splitlines():
+        words = line.split()
+        if words and words[0].lower().startswith("xsn"):
+            continue
+        if words and words[0].lower().startswith("xsp"):
+            lines.append(f"r{words[0]} {words[1]} {words[3]} 1m")
+            count += 1
+            continue
+        lines.append(line)
+    if not count:
+        raise TrimError("the trim array netlist holds no transmission gate to short")
+    return "\n".join(lines) + "\n"
+
+
+def cmfb_margin(root, corner, netlists, node, code, load, folder):
+    """Phase margin of one node's common-mode loop at a code, on the schematic netlists."""
+    deck = (Path(root) / CMFB_DECK).read_text()
+    body = deck_body(root, deck, netlists)
+    params = {"node": node, "code": code, "cload": f"{1e12 * load:g}p"}
+    return spice.run(body, folder, corner, params=params, want=("phase_margin_deg",)).values["phase_margin_deg"]
+
+
+def pair_wiring(text, pairs):
+    """Total extracted capacitance of each net of the pairs, in farads, from a flat netlist."""
+    totals = {net: 0.0 for pair in pairs for net in pair}
+    for line in text.splitlines():
+        words = line.split()
+        if len(words) != 4 or not words[0].lower().startswith("c"):
+            continue
+        value = spice.number(words[3])
+        for net in words[1:3]:
+            if net.lower() in totals and words[1] != words[2]:
+                totals[net.lower()] += value
+    return totals
+
+
+
+def run_fixed(root, spec, corner, load, folder, netlists, seed=None, scale=1.0, flat=False):
+    """Cutoff and Q at codes 0 and 15 of the filter as sized, or of its flat extraction."""
     want = [f"{end}_{name}" for end in ("first", "last") for name in ("cutoff_hz", "q", "gain_db")]
-    values = spice.run(deck_body(root, fixed_deck(spec, load), netlists), folder, corner, want=want,
+    deck = fixed_deck(spec, load)
+    values = spice.run(deck_body(root, bench.flat_probes(deck) if flat else deck, netlists), folder, corner, want=want,
                        seed=seed, res_scale=scale).values
     return {key: values[key] for key in want}
 
@@ -410,11 +482,14 @@ def place(strengths, target, codes, steps=400):
 def reset_code(fits, unit, target, codes):
     """(code, worst |f / target - 1|) of the code that holds every corner's untrimmed cutoff nearest the target.
 
-    fits holds one (A, C0) pair for each corner.
+    fits holds one (A, C0) pair for each corner, or (A, C0, scale) where the
+    drawn unit is scale times the planned one.
     """
     if not fits:
         raise TrimError("no corner to choose the reset code from")
-    worst = [max(abs(value / (begin + code * unit) / target - 1) for value, begin in fits) for code in range(codes)]
+    fits = [(*fit, 1.0) if len(fit) == 2 else tuple(fit) for fit in fits]
+    worst = [max(abs(value / (begin + code * unit * scale) / target - 1) for value, begin, scale in fits)
+             for code in range(codes)]
     code = min(range(codes), key=lambda n: worst[n])
     return code, worst[code]
 
@@ -474,39 +549,36 @@ def _runs(root, spec, sizes, build, jobs, mc=True, card=True):
 
 
 def wiring(root, spec, sizes, extracted, build, jobs=None):
-    """Per corner, (offset, scale) of the drawn cells against their schematics.
+    """Per corner, (offset, scale) of the drawn block against its schematic.
 
-    extracted is the folder of the drawn cells' extracted netlists, one
-    CELL.spice for every cell of the filter. The filter runs at codes 0 and
-    15 with the committed sizes twice, once from the schematics and once
-    from the extractions. On the schematic's
-    strength A and code-0 total C0, the extracted cutoffs give
-    A / (C0 + offset) at code 0 and A / (C0 + offset + 15 scale Cu) at code
-    15. The bottom-plate wiring of the off units adds to the offset and takes
-    from the step, so the scale comes out below 1.
+    extracted is the folder that holds gmc_lpf.spice, the flat extraction of
+    the whole top with the schematic's port order. The filter runs at codes
+    0 and 15 with the committed sizes twice, once from the schematics and
+    once from the extraction. On the schematic's strength A and code-0 total
+    C0, the extracted cutoffs give A / (C0 + offset) at code 0 and
+    A / (C0 + offset + 15 scale Cu) at code 15. The wiring of an off unit's
+    plate node adds to the offset and takes from the step, so the scale
+    comes out below 1.
     """
-    extracted = Path(extracted)
+    path = Path(extracted) / f"{TOP}.spice"
     if "gmc_trim_array" not in sizes:
         raise TrimError("the committed sizes hold no gmc_trim_array to compare its extraction with")
-    texts = {}
-    for cell in DECK_CELLS[:-1]:
-        path = extracted / f"{cell}.spice"
-        if not path.is_file():
-            raise TrimError(f"no extracted netlist of {cell} at {path}")
-        texts[cell] = path.read_text()
-        if not re.search(rf"^\s*\.subckt\s+{cell}\b", texts[cell], re.I | re.M):
-            raise TrimError(f"{path} holds no subcircuit {cell}")
+    if not path.is_file():
+        raise TrimError(f"no extracted netlist of {TOP} at {path}")
+    text = path.read_text()
+    if not re.search(rf"^\s*\.subckt\s+{TOP}\b", text, re.I | re.M):
+        raise TrimError(f"{path} holds no subcircuit {TOP}")
     build = Path(build)
     views = {"schematic": _netlists(sizes, build / "schematic"), "extracted": _netlists(sizes, build / "extracted")}
-    for cell, text in texts.items():
-        (views["extracted"] / f"{cell}.spice").write_text(text)
+    (views["extracted"] / f"{TOP}.spice").write_text(text)
     _, unit, _, _ = drawn(sizes)
     middle = sum(spec.filter.load) / 4
     tasks = [(corner, view) for corner in spec.corners for view in views]
 
     def one(task):
         corner, view = task
-        return task, run_fixed(root, spec, corner, 2 * middle, build / "runs" / f"{view}_{corner.name}", views[view])
+        return task, run_fixed(root, spec, corner, 2 * middle, build / "runs" / f"{view}_{corner.name}", views[view],
+                               flat=view == "extracted")
 
     found = dict(spice.run_all(one, tasks, jobs))
     offsets = {}
@@ -516,7 +588,7 @@ def wiring(root, spec, sizes, extracted, build, jobs=None):
         first = value / extracted_run["first_cutoff_hz"] - begin
         last = value / extracted_run["last_cutoff_hz"] - begin - LAST_CODE * unit
         offsets[corner.name] = (first, 1 + (last - first) / (LAST_CODE * unit))
-    return offsets, len(tasks)
+    return offsets, len(tasks), pair_wiring(text, PAIRS)
 
 
 # A fresh extraction's wiring must agree with the committed one this closely,
@@ -596,10 +668,11 @@ def plan(root, spec, sizes, build, jobs=None, wired=None):
 
     # end codes for the specification's bits, then the parts that give them;
     # C1's floating part moves with C2's so the node totals keep their ratio
-    items = list(corner_strength.values()) + mc
     if wired:
-        items += [(corner_strength[name], *wired[name]) for name in wired]
+        items = [(corner_strength[name], *wired[name]) for name in wired]
         items += [(value, *wired[size.TYPICAL]) for value in mc]
+    else:
+        items = list(corner_strength.values()) + mc
     start, step, worst = place(items, target, codes)
     off = parasitic - p_y
     c2_new = start - grounded / 2 - load_mid - parasitic
@@ -637,7 +710,44 @@ def plan(root, spec, sizes, build, jobs=None, wired=None):
         if name in wired:
             offset, scale = wired[name]
             predicted_wired[name] = nearest_code(value, begin + offset, scale * unit_new, target, codes)
+    if wired:
+        fits = [(value, begin + wired[name][0], wired[name][1])
+                for name, (value, begin) in zip(ends, fits)]
     reset, untrimmed = reset_code(fits, unit_new, target, codes)
+
+    # the gates' resistance, the Q it costs at the last code, and the
+    # common-mode loops at both end codes
+    middle_load = sum(spec.filter.load) / 4
+    sized_folder = _netlists(sizes, build / "switch" / "sized")
+    short_folder = _netlists(sizes, build / "switch" / "shorted")
+    array = short_folder / "gmc_trim_array.spice"
+    array.write_text(shorted_gates(array.read_text()))
+    tasks = [(corner, kind) for corner in spec.corners for kind in ("r_on", "sized", "shorted")]
+    tasks += [(corner, (node, code)) for corner in spec.corners for node in (0, 1) for code in (0, codes - 1)]
+
+    def extra(task):
+        corner, kind = task
+        folder = build / "switch" / "runs" / f"{corner.name}_{kind if isinstance(kind, str) else '%d_%d' % kind}"
+        if kind == "r_on":
+            return task, switch_resistance(root, spec, sizes, corner, folder)
+        if kind in ("sized", "shorted"):
+            netlists = sized_folder if kind == "sized" else short_folder
+            return task, run_fixed(root, spec, corner, 2 * middle_load, folder, netlists)
+        node, code = kind
+        return task, cmfb_margin(root, corner, sized_folder, node, code, 2 * middle_load, folder)
+
+    done = dict(spice.run_all(extra, tasks, jobs))
+    switch, loops = {}, {}
+    for corner in spec.corners:
+        value = sum(pair[0] for pair in ends[corner.name]) / len(ends[corner.name])
+        r_on = done[(corner, "r_on")]
+        sized, shorted = done[(corner, "sized")], done[(corner, "shorted")]
+        switch[corner.name] = (r_on, q_shift_hand(r_on, unit_new, value, sized["last_cutoff_hz"], codes),
+                               sized["last_q"] / shorted["last_q"] - 1)
+        for node in (0, 1):
+            loops[(corner.name, node)] = (done[(corner, (node, 0))], done[(corner, (node, codes - 1))])
+    more += len(tasks)
+
     sizes["trim_plan"] = {"origin": "predicted codes of akitune plan at the middle ADC load, and the cutoff "
                                     "each gives by the fitted strength; reset is the code held before a search",
                           "reset": reset,
@@ -655,7 +765,9 @@ def plan(root, spec, sizes, build, jobs=None, wired=None):
         "bits": bit_table(simulated, target), "bits_card": bit_table(cards, target),
         "predicted": predicted, "quality": quality, "target": target, "reset": reset, "untrimmed": untrimmed,
         "wiring": wired, "predicted_wired": predicted_wired, "lowered": lowered,
-        "c2_float": c2_new, "c1_float": c1_new, "unit": step, "grounded": grounded, "q_first": centre}
+        "c2_float": c2_new, "c1_float": c1_new, "unit": step, "grounded": grounded, "q_first": centre,
+        "switch": switch, "loops": loops, "middle_load": middle_load, "unit_drawn": unit_new,
+        "begins": {name: sum(pair[1] for pair in pairs) / len(pairs) for name, pairs in ends.items()}}
 
 
 # ----------------------------------------------------------------------------
@@ -668,16 +780,19 @@ def render(spec, sizes, figures):
     target = figures["target"]
     lines = ["# gmc_lpf trim plan", "",
              "Generated by `akitune plan` from `specs/gmc_lpf.toml` and `design/gmc_lpf/sizes.json`; do not",
-             f"edit. The figures come from {figures['runs']} ngspice runs of the whole filter on the schematic",
-             "netlists (codes 0 and 15 at every corner and both ends of the ADC load, 30 mismatch samples at",
-             "tt_27, every corner with the model card's resistance, and every corner with the committed",
-             "cells from their schematics and from their extractions).", "",
+             f"edit. The figures come from {figures['runs']} ngspice runs on the schematic netlists: the whole",
+             "filter at codes 0 and 15 at every corner and both ends of the ADC load, over 30 mismatch samples",
+             "at tt_27 and with the model card's resistance, the transmission gate and the common-mode loops",
+             "at every corner, and, where the plan has the block's wiring, every corner from the schematics",
+             "and from the extraction of the whole top.", "",
              "## 1. Design", "",
              f"Node Y carries C2 and node X carries C1. Both are a floating part between the sides, split in",
              f"two halves of opposite plate orientation, a grounded part of {1e12 * figures['grounded']:.2f} pF on every",
-             f"side, and a binary array of units switched to ground by NMOS switches. C2's bit k is 2^k units",
-             f"on each side and C1's twice that, so the node totals keep their ratio at every code. A",
-             f"differential step of C2 is {1e15 * figures['unit']:.1f} fF, a grounded unit of {1e15 * 2 * figures['unit']:.1f} fF on each side.",
+             f"side, and a binary array of switched units. C2's bit k is 2^k units and C1's twice that, so the",
+             f"node totals keep their ratio at every code. A unit is two MIMs of opposite orientation, each",
+             f"between one side and a plate node that a transmission gate joins to the other side, so a unit",
+             f"carries no common-mode current and its bottom plates load both sides alike. A differential",
+             f"step of C2 is {1e15 * figures['unit']:.1f} fF, two MIMs of {1e15 * figures['unit'] / 2:.1f} fF.",
              f"The node parasitics of the sizing report's cells are P_X = {1e15 * figures['p_x']:.1f} fF and",
              f"P_Y = {1e15 * figures['p_y']:.1f} fF differential, and the runs put node Y's fixed parasitic, off switches",
              f"included, at {1e15 * figures['parasitic']:.1f} fF.", "",
@@ -689,8 +804,8 @@ def render(spec, sizes, figures):
              f"| C2 floating | two MIM {table['c2_float']['w']:g} x {table['c2_float']['l']:g} um | {1e15 * 2 * mim_capacitance(table['c2_float']):.1f} fF |",
              f"| C1 floating | two MIM {table['c1_float']['w']:g} x {table['c1_float']['l']:g} um | {1e15 * 2 * mim_capacitance(table['c1_float']):.1f} fF |",
              f"| grounded part | MIM {table['ground']['w']:g} x {table['ground']['l']:g} um on each side | {1e15 * mim_capacitance(table['ground']) / 2:.1f} fF |",
-             f"| unit | MIM {table['unit']['w']:g} x {table['unit']['l']:g} um on each side | {1e15 * mim_capacitance(table['unit']) / 2:.1f} fF |",
-             f"| switch | nfet_01v8 {table['switch']['w']:g}/{table['switch']['l']:g} um for each unit | |", "",
+             f"| unit | two MIM {table['unit']['w']:g} x {table['unit']['l']:g} um of opposite orientation | {1e15 * 2 * mim_capacitance(table['unit']):.1f} fF |",
+             f"| switch | nfet_01v8 and pfet_01v8 {table['switch_n']['w']:g}/{table['switch_n']['l']:g} um for each MIM of a unit | |", "",
              "## 2. Spread", "",
              f"The filter's strength A (f = A / (C0 + n Cu), from the cutoffs at codes 0 and 15) spreads over",
              f"the nine corners by S = {figures['spread']:.3f} as the kit's models simulate, by",
@@ -709,8 +824,8 @@ def render(spec, sizes, figures):
               f"resistance the spread needs {next((row[0] for row in figures['bits_card'] if row[2] <= 0.03), '>6')} bits for +-3 % over",
               "a continuous spread, so +-3 % after trim holds at 4 bits only as the kit's models simulate.", "",
               "## 3. Codes", "",
-              f"The end codes are placed for the nine corners and the mismatch samples together, with the",
-              f"drawn cells' wiring and without it (worst residual {100 * figures['worst']:.2f} %). The code that",
+              f"The end codes are placed for {'the block as drawn, from the extraction of the whole top, at ' if figures['wiring'] else ''}the nine",
+              f"corners and the mismatch samples together (worst residual {100 * figures['worst']:.2f} %). The code that",
               "the plan predicts at the middle load on the schematic, and the cutoff it gives by the fitted",
               "A and C0, are listed in the table below. The benches' search finds its own code, and",
               "`akitune compare` puts the two side by side.", "",
@@ -719,11 +834,11 @@ def render(spec, sizes, figures):
         lines.append(f"| {name} | {1e6 * 2 * math.pi * figures['strengths'][name]:.2f} | {code} | {cutoff / 1e3:.1f} |")
     lines += ["", "2 pi A is the filter's Gm over sqrt(2), because C1 is twice C2.", ""]
     if figures["wiring"]:
-        lines += ["With the extractions of the drawn cells in place of their schematics, the node's total at code 0",
+        lines += ["With the extraction of the whole top in place of the schematics, the node's total at code 0",
                   "grows by the offset in the table below, and each code adds the scale times the planned unit,",
-                  "because the wiring of an off unit's bottom plate holds part of it on the node. The code and",
-                  "cutoff that the plan predicts with the wiring follow.", "",
-                  "| corner | offset at code 0 (fF) | scale of the unit | predicted code with wiring | predicted cutoff with wiring (kHz) |",
+                  "because the wiring and the gates' junctions of an off unit's plate node hold part of it on",
+                  "the node. The code and cutoff that the plan predicts for the block as drawn follow.", "",
+                  "| corner | offset at code 0 (fF) | scale of the unit | predicted code | predicted cutoff (kHz) |",
                   "|---|---|---|---|---|"]
         for name, (code, cutoff) in figures["predicted_wired"].items():
             offset, scale = figures["wiring"][name]
@@ -733,13 +848,29 @@ def render(spec, sizes, figures):
             lines += [f"The wiring would leave C2's floating part under its least size, two MIM of 3 um, so the",
                       f"grounded part is lowered by {1e15 * figures['lowered']:.1f} fF per side on both nodes and C1's floating",
                       "part takes up node X's share. The cells' own capacitance to ground then makes up the",
-                      "common-mode load that the CMFB amplifiers were sized for, which the cmfb bench checks at",
-                      "code 0 with the extracted cells.", ""]
+                      "common-mode load that the CMFB amplifiers were sized for.", ""]
     else:
-        lines += ["The plan was made without an extraction of the cells, so their wiring is not covered.", ""]
+        lines += ["The plan was made without an extraction of the block, so its wiring is not covered.", ""]
+    step, residual = trim_quality(figures)
+    lines += ["The trim step and the worst residual of this plan stand beside the previous plan's in the table",
+              "below. The previous plan covered the cells both with and without their wiring, and its",
+              "figures come from its own report (residual) and from the review of its landing (step, a",
+              "30-sample run at tt_27).", "",
+              "| plan | trim step at tt_27 | worst residual at the nine corners |", "|---|---|---|",
+              f"| previous, grounded units ({PREVIOUS['commit']}) | about {PREVIOUS['step_pct']:.1f} % | {PREVIOUS['worst_pct']:.2f} % |",
+              f"| this one | {100 * step:.2f} % | {100 * residual:.2f} % |", ""]
+    if figures.get("pairs"):
+        lines += ["The extracted capacitance of each side of the differential nets, to every other net, is",
+                  "listed in the table below.", "",
+                  "| pair | p side (fF) | n side (fF) | difference |", "|---|---|---|---|"]
+        for positive, negative in PAIRS:
+            first, second = figures["pairs"][positive], figures["pairs"][negative]
+            lines.append(f"| {positive}, {negative} | {1e15 * first:.1f} | {1e15 * second:.1f} | "
+                         f"{100 * (first - second) / max(first, second):+.1f} % |")
+        lines.append("")
     lines += [
               f"The trim register resets to code {figures['reset']}, the code that holds the untrimmed cutoff",
-              f"nearest 1 MHz over the nine corners by the fitted A and C0 (worst {100 * figures['untrimmed']:.1f} %).",
+              f"nearest {target / 1e6:g} MHz over the nine corners by the fitted A and C0 (worst {100 * figures['untrimmed']:.1f} %).",
               "The ac bench measures the untrimmed cutoff at that code before its search.", "",
               "## 4. Q at the end codes", "",
               "Q at codes 0 and 15 at both ends of the ADC load, with the array as sized, is listed in the",
@@ -748,7 +879,41 @@ def render(spec, sizes, figures):
               "|---|---|---|---|---|---|"]
     for name, load, first, last, low, high in figures["quality"]:
         lines.append(f"| {name} | {1e12 * 2 * load:g} | {first:.3f} | {last:.3f} | {low / 1e3:.1f} | {high / 1e3:.1f} |")
+    lines += ["", "## 5. Switches", "",
+              "Each MIM of a unit has one finger of each device of its transmission gate. The gate's",
+              "on-resistance, with its channel at the output common mode, and the shift of Q that it causes at",
+              f"code {codes - 1} are listed in the table below. The hand figure is dQ/Q = -(G_X + G_Y) / Gm, with",
+              "G = w0^2 tau C_on, tau the resistance times one MIM, C_on the units that are on, w0 the pole at",
+              "that code and Gm from the fitted A. The simulated figure is Q at that code at the middle load",
+              "against a run with every gate a 1 mOhm short.", "",
+              "| corner | on-resistance (kOhm) | Q shift by hand | Q shift simulated |", "|---|---|---|---|"]
+    for name, (r_on, hand, simulated) in figures["switch"].items():
+        lines.append(f"| {name} | {r_on / 1e3:.1f} | {100 * hand:+.2f} % | {100 * simulated:+.2f} % |")
+    lines += ["", "## 6. Common-mode loops", "",
+              "The units carry no common-mode current, so each CMFB loop keeps its code-0 load at every code.",
+              f"The phase margin of each node's loop at codes 0 and {codes - 1}, with {1e12 * 2 * figures['middle_load']:g} pF per side on node Y,",
+              "on the schematic netlists (`benches/cmfb.sp`), is listed in the table below.", "",
+              f"| corner | node X, code 0 | node X, code {codes - 1} | node Y, code 0 | node Y, code {codes - 1} |",
+              "|---|---|---|---|---|"]
+    for corner in spec.corners:
+        x_first, x_last = figures["loops"][(corner.name, 0)]
+        y_first, y_last = figures["loops"][(corner.name, 1)]
+        lines.append(f"| {corner.name} | {x_first:.1f} deg | {x_last:.1f} deg | {y_first:.1f} deg | {y_last:.1f} deg |")
     return "\n".join(lines) + "\n"
+
+
+def trim_quality(figures, typical="tt_27"):
+    """(relative step at the typical corner's code, worst |f / target - 1| at the corners) of the plan.
+
+    Both are taken with the block's wiring where the plan has it.
+    """
+    predicted = figures["predicted_wired"] or figures["predicted"]
+    residual = max(abs(cutoff / figures["target"] - 1) for _, cutoff in predicted.values())
+    code, _ = predicted[typical]
+    offset, scale = figures["wiring"].get(typical, (0.0, 1.0))
+    begin = figures["begins"][typical] + offset
+    unit = figures["unit_drawn"] * scale
+    return unit / (begin + code * unit), residual
 
 
 PLAN_KEYS = ("gmc_trim_array", "gmc_lpf", "trim_plan")

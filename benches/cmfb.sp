@@ -40,7 +40,7 @@ vt0      t0    0     {vdd*(code - 2*floor(code/2))}
 vt1      t1    0     {vdd*(floor(code/2) - 2*floor(code/4))}
 vt2      t2    0     {vdd*(floor(code/4) - 2*floor(code/8))}
 vt3      t3    0     {vdd*floor(code/8)}
-xtrim    axp   axn   ayp   ayn   t0    t1    t2    t3    0     gmc_trim_array
+xtrim    axp   axn   ayp   ayn   t0    t1    t2    t3    vdd   0     gmc_trim_array
 rxp      outp  axp   {ternary_fcn(node > 0.5, 1e12, 1e-3)}
 rxn      outn  axn   {ternary_fcn(node > 0.5, 1e12, 1e-3)}
 ryp      outp  ayp   {ternary_fcn(node > 0.5, 1e-3, 1e12)}

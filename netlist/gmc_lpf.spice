@@ -11,5 +11,5 @@ xcmx xp xn vcm vcmfbx vbn vbp vdd vss gmc_cmfb
 xcmy outp outn vcm vcmfby vbn vbp vdd vss gmc_cmfb
 xbias vbn vbp vdd vss gmc_bias
 xvcm vcm vdd vss gmc_vcm
-xtrim xp xn outp outn trim0 trim1 trim2 trim3 vss gmc_trim_array
+xtrim xp xn outp outn trim0 trim1 trim2 trim3 vdd vss gmc_trim_array
 .ends gmc_lpf

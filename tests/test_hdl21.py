@@ -355,7 +355,7 @@ def test_child_port_mismatch_fails(tmp_path):
     path = tmp_path / "sizes.json"
     path.write_text(json.dumps(sizes))
     out = tmp_path / "out.spice"
-    with pytest.raises(Hdl21Error, match=rf"xtrim: 9 nodes for the 8 ports of {TRIM}"):
+    with pytest.raises(Hdl21Error, match=rf"xtrim: 10 nodes for the 9 ports of {TRIM}"):
         hdl21_backend.write(path, FILTER, out)
     assert not out.exists()
 

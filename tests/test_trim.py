@@ -12,6 +12,7 @@ import math
 import os
 import subprocess
 from pathlib import Path
+from types import SimpleNamespace
 
 import pytest
 
@@ -314,14 +315,19 @@ def test_an_offset_past_the_strength_fails_the_plan():
 def test_a_missing_or_wrong_extraction_fails_the_wiring(tmp_path, text):
     folder = tmp_path / "extracted"
     folder.mkdir()
-    for cell in trim.DECK_CELLS[:-1]:
-        (folder / f"{cell}.spice").write_text(f".subckt {cell} a b\n.ends\n")
-    path = folder / "gmc_trim_array.spice"
-    path.unlink()
     if text is not None:
-        path.write_text(text)
-    with pytest.raises(trim.TrimError, match="gmc_trim_array"):
+        (folder / "gmc_lpf.spice").write_text(text)
+    with pytest.raises(trim.TrimError, match="gmc_lpf"):
         trim.wiring(ROOT, None, netlist.load(SIZES), folder, tmp_path / "build")
+
+
+def test_pair_wiring_sums_each_side():
+    text = "\n".join(["* flat", "Cw0 xp vss 2f", "Cw1 xp xn 1.5f", "Cw2 xn vss 3.0e-15", "Cw3 outp outn 1f",
+                      "Cw4 xp xp 9f", "X1 xp a b c sky130_fd_pr__nfet_01v8 w=1 l=1"])
+    found = trim.pair_wiring(text, trim.PAIRS)
+    assert found["xp"] == pytest.approx(3.5e-15)
+    assert found["xn"] == pytest.approx(4.5e-15)
+    assert found["outp"] == pytest.approx(1e-15) and found["inn"] == 0
 
 
 def test_wiring_just_inside_passes_and_just_past_fails():
@@ -376,3 +382,81 @@ def test_more_bits_leave_less_residual():
     for bits, _, residual in rows:
         steps = 2 ** bits - 1
         assert 0.98 * math.log(1.75) / (2 * steps) <= residual <= 0.75 / (2 * steps)
+
+
+# ----------------------------------------------------------------------------
+# Switches, reset code and plan quality
+# ----------------------------------------------------------------------------
+
+def test_q_shift_by_hand():
+    # by hand: tau = 84.3 kOhm x 36.8 fF = 3.10 ns, C_Y = 1.104 pF and C_X
+    # twice that at code 15, Gm = 17.8 uS, w0 = 2 pi 1 MHz: G_Y = 135 nS,
+    # G_X = 270 nS, dQ/Q = -(G_X + G_Y) / Gm = -2.28 %
+    strength_hz_f = 17.8e-6 / (2 * math.pi * math.sqrt(2))
+    shift = trim.q_shift_hand(84.3e3, 73.6e-15, strength_hz_f, TARGET, 16)
+    assert shift == pytest.approx(-0.02280, rel=3e-3)
+    assert trim.q_shift_hand(2 * 84.3e3, 73.6e-15, strength_hz_f, TARGET, 16) == pytest.approx(2 * shift)
+    assert trim.q_shift_hand(84.3e3, 73.6e-15, strength_hz_f, TARGET / 2, 16) == pytest.approx(shift / 4)
+    # C2 / C1 = 1 counts node X's loss fully: (1 + 1.5 x 2) / 3 of the shift
+    assert trim.q_shift_hand(84.3e3, 73.6e-15, strength_hz_f, TARGET, 16, ratio=1.0) == pytest.approx(4 / 3 * shift)
+
+
+def test_shorted_gates_replace_every_gate():
+    text = "\n".join([".subckt gmc_trim_array xp xn trim0 trimb0 vdd vss",
+                      "xcx0p xp ux0p sky130_fd_pr__cap_mim_m3_1 w=4 l=4 m=2",
+                      "xsnx0p ux0p trim0 xn vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 m=2",
+                      "xspx0p ux0p trimb0 xn vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 m=2",
+                      "xin0 trimb0 trim0 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 m=1", ".ends"])
+    found = trim.shorted_gates(text).splitlines()
+    assert "rxspx0p ux0p xn 1m" in found
+    assert not any(line.startswith(("xsn", "xsp")) for line in found)
+    assert any(line.startswith("xin0") for line in found)
+    with pytest.raises(trim.TrimError, match="no transmission gate"):
+        trim.shorted_gates(".subckt x a b\n.ends\n")
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_reset_code_with_a_drawn_scale(order):
+    # a scale of 0.5 halves the step of the second corner: by hand code 8 of
+    # the plain pair moves to the n that balances 1 - 1 / (1 + 0.1 n) and
+    # 2.5 / (1 + 0.05 n) - 1, near 12.5; code 12 leaves 0.5625 and code 13
+    # 0.5652
+    fits = [(1.0e-6, 1e-12, 1.0), (2.5e-6, 1e-12, 0.5)][::order]
+    code, worst = trim.reset_code(fits, 0.1e-12, TARGET, 16)
+    assert code == 12
+    assert worst == pytest.approx(2.5 / 1.6 - 1, rel=1e-9)
+
+
+def test_trim_quality_of_a_plan():
+    figures = {"target": TARGET, "predicted": {"tt_27": (4, 1.01e6), "ss_m40": (0, 0.975e6)},
+               "predicted_wired": {}, "wiring": {}, "begins": {"tt_27": 1.0e-12}, "unit_drawn": 0.05e-12}
+    step, residual = trim.trim_quality(figures)
+    assert step == pytest.approx(0.05 / 1.2)
+    assert residual == pytest.approx(0.025)
+    figures["predicted_wired"] = {"tt_27": (2, 0.99e6), "ss_m40": (0, 1.02e6)}
+    figures["wiring"] = {"tt_27": (0.2e-12, 0.5)}
+    step, residual = trim.trim_quality(figures)
+    assert step == pytest.approx(0.025 / 1.25)
+    assert residual == pytest.approx(0.02)
+
+
+def test_q_shift_by_hand_against_a_second_simulation(tmp_path):
+    """At ss_m40, where the gates are slowest, Q at code 15 against gates that are shorts."""
+    sizes = netlist.load(SIZES)
+    spec = SimpleNamespace(filter=SimpleNamespace(cutoff=TARGET, load=(0.5e-12, 1e-12)),
+                           common_mode=SimpleNamespace(output=1.1))
+    r_on = trim.switch_resistance(ROOT, spec, sizes, SS_M40, tmp_path / "r_on")
+    found = {}
+    for name in ("sized", "shorted"):
+        folder = trim._netlists(sizes, tmp_path / name / "netlist")
+        if name == "shorted":
+            array = folder / "gmc_trim_array.spice"
+            array.write_text(trim.shorted_gates(array.read_text()))
+        found[name] = trim.run_fixed(ROOT, spec, SS_M40, 0.75e-12, tmp_path / name / "run", folder)
+    _, unit, _, _ = trim.drawn(sizes)
+    value, _ = trim.strength(found["sized"], unit)
+    hand = trim.q_shift_hand(r_on, unit, value, found["sized"]["last_cutoff_hz"], 16)
+    simulated = found["sized"]["last_q"] / found["shorted"]["last_q"] - 1
+    print(f"ss_m40: r_on {r_on / 1e3:.1f} kOhm, Q shift by hand {100 * hand:+.2f} %, simulated {100 * simulated:+.2f} %")
+    assert hand < -0.003
+    assert simulated == pytest.approx(hand, rel=0.3)
