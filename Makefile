@@ -5,13 +5,15 @@
 PYTHON ?= python3
 MAGIC  := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 SIZES  := design/gmc_lpf/sizes.json
-CELLS  := gmc_transconductor gmc_bias gmc_vcm gmc_cmfb gmc_trim_array gmc_lpf
-DRAWN  := gmc_transconductor gmc_bias gmc_vcm gmc_cmfb gmc_trim_array
+PARTS  := gmc_transconductor gmc_bias gmc_vcm gmc_cmfb gmc_trim_array
+CELLS  := $(PARTS) gmc_lpf
+DRAWN  := $(CELLS)
+RINGS  ?= $(DRAWN)
 
 NETLISTS := $(CELLS:%=netlist/%.spice)
 LAYOUTS  := $(DRAWN:%=build/gds/%.gds)
 
-.PHONY: all size check-size plan check-plan netlist layout bench fit check-cards compare check-ring deps test signoff lock clean
+.PHONY: all size check-size plan check-plan netlist layout bench fit check-cards compare check-ring check-capm deps test signoff lock clean
 
 # ----------------------------------------------------------------------------
 # Main job
@@ -26,10 +28,10 @@ size:
 check-size:
 	$(PYTHON) -m akitune.cli size --check
 
-# Trim array, predicted codes, trim report and the ac benches' search. The
-# plan covers the wiring of the cells as drawn from the committed sizes, so a
-# new plan is drawn and planned again until sizes.json stays put.
-EXTRACTED := $(DRAWN:%=build/extracted/%.spice)
+# Trim array, predicted codes, trim report and the ac bench's search. The
+# plan covers the wiring of the whole block as drawn from the committed sizes,
+# so a new plan is drawn and planned again until sizes.json stays put.
+EXTRACTED := build/extracted/gmc_lpf.spice
 
 plan: $(EXTRACTED)
 	$(PYTHON) -m akitune.cli plan --extracted build/extracted
@@ -37,9 +39,9 @@ plan: $(EXTRACTED)
 check-plan: $(EXTRACTED)
 	$(PYTHON) -m akitune.cli plan --check --extracted build/extracted
 
-build/extracted/%.spice: build/gds/%.gds netlist/%.spice
+build/extracted/gmc_lpf.spice: $(LAYOUTS) $(NETLISTS)
 	rm -f $@
-	signoff extract signoff/gmc_lpf.toml $*
+	signoff extract signoff/gmc_lpf.toml gmc_lpf
 	@test -s $@ || { echo "signoff extract wrote no $@"; exit 1; }
 
 netlist: $(NETLISTS)
@@ -50,6 +52,8 @@ netlist/%.spice: $(SIZES) akitune/netlist.py
 layout: $(LAYOUTS)
 
 # Magic exits 0 after a script error, so the GDS itself is the proof of a run.
+build/gds/gmc_lpf.gds: $(PARTS:%=build/gds/%.gds) $(NETLISTS)
+
 build/gds/%.gds: layout/%.tcl layout/lib.tcl $(SIZES)
 	@mkdir -p build/logs
 	rm -f $@
@@ -70,8 +74,13 @@ compare: netlist
 	$(PYTHON) -m akitune.cli compare
 
 check-ring: layout
-	@for cell in $(DRAWN); do \
+	@for cell in $(RINGS); do \
 	    $(PYTHON) -m akitune.guard_ring build/gds/$$cell.gds $$cell || exit 1; \
+	done
+
+check-capm: layout
+	@for cell in $(DRAWN); do \
+	    $(PYTHON) -m akitune.capm build/gds/$$cell.gds $$cell || exit 1; \
 	done
 
 # ----------------------------------------------------------------------------
@@ -108,7 +117,7 @@ deps:
 test: deps
 	$(PYTHON) -m pytest -q tests
 	rm -rf build/gds $(NETLISTS)
-	$(MAKE) check-size check-plan netlist layout check-ring check-cards compare
+	$(MAKE) check-size check-plan netlist layout check-ring check-capm check-cards compare
 	$(MAKE) signoff
 
 signoff:

@@ -54,6 +54,23 @@ def text_body(text, netlist_paths):
     return "\n".join(cells + kept)
 
 
+def flat_probes(text):
+    """A deck's probes of the cells' inner nets as a flat extraction names them (x1.n becomes x1_n)."""
+    return re.sub(r"v\(xdut\.(\w+)\.(\w+)\)", r"v(xdut.\1_\2)", text)
+
+
+def is_flat(netlist_text):
+    """True when no subcircuit of the netlist calls another one of it, as in an extraction."""
+    defined = {name.lower() for name in re.findall(r"(?im)^\s*\.subckt\s+(\S+)", netlist_text)}
+    for line in netlist_text.splitlines():
+        words = line.split()
+        if words and words[0][0] in "xX":
+            called = [word for word in words[1:] if "=" not in word]
+            if called and called[-1].lower() in defined:
+                return False
+    return True
+
+
 def deck_body(deck_path, netlist_paths):
     """The deck less its title, includes and .end, after the cells' netlists."""
     return text_body(Path(deck_path).read_text(), netlist_paths)

@@ -9,7 +9,8 @@
 # header's parameters are set again after the deck, whose own defaults would
 # otherwise win.
 #
-# --margin PREFIX adds the least VDS - VDSAT of the devices under PREFIX.
+# --margin PREFIX adds the least VDS - VDSAT of the devices under PREFIX,
+# less those that touch a net named by --skip-net.
 # --held searches the trim code at the corner's temperature with the
 # resistors as the card gives them there, then holds that code at -40 and
 # 125 C with the resistors scaled by the card's coefficient at each.
@@ -78,6 +79,8 @@ def deck(header_path, netlist_path, bench_path, scale, folder, temp=None, extra=
     if temp is not None:
         header = with_temperature(header, temp)
     body = bench.deck_body(bench_path, [netlist_path])
+    if bench.is_flat(Path(netlist_path).read_text()):
+        body = bench.flat_probes(body)
     return "\n".join([f"card run of {Path(bench_path).name} with res_xhigh_po x {scale:g}",
                       *header, body, *header_parameters(header), *extra, ".end", ""])
 
@@ -116,7 +119,7 @@ def value_of(printed, name):
         raise spice.SpiceError(f"{name} is not a number: {found[0]!r}") from None
 
 
-def run(bench_path, environ=os.environ, margins=()):
+def run(bench_path, environ=os.environ, margins=(), skip_nets=()):
     folder = _environment(environ, NEEDED)
     try:
         scale = float(environ["SIGNOFF_RES_SCALE"])
@@ -126,7 +129,8 @@ def run(bench_path, environ=os.environ, margins=()):
     printed, log = simulate(text, folder, "card", environ)
     if margins:
         try:
-            worst, device = min(margin.smallest(log, prefix) for prefix in margins)
+            skip = margin.touching(Path(environ["SIGNOFF_NETLIST"]).read_text(), skip_nets) if skip_nets else ()
+            worst, device = min(margin.smallest(log, prefix, skip) for prefix in margins)
         except margin.MarginError as error:
             raise spice.SpiceError(f"margin: {error}") from None
         printed += [f"sat_margin_mv = {1000 * worst:.6g}"]
@@ -167,11 +171,13 @@ def main(argv=None):
     parser.add_argument("bench", help="deck to run behind the scaled header")
     parser.add_argument("--margin", action="append", default=[],
                         help="also print the least VDS - VDSAT under this instance path, repeatable")
+    parser.add_argument("--skip-net", action="append", default=[],
+                        help="leave the devices that touch this net out of the margin, repeatable")
     parser.add_argument("--held", action="store_true",
                         help="search at the corner, then hold the code at -40 and 125 C on the card")
     args = parser.parse_args(argv)
     try:
-        printed = run_held(args.bench) if args.held else run(args.bench, margins=args.margin)
+        printed = run_held(args.bench) if args.held else run(args.bench, margins=args.margin, skip_nets=args.skip_net)
     except (OSError, subprocess.TimeoutExpired, spice.SpiceError) as error:
         print(f"card: {error}", file=sys.stderr)
         return 1

@@ -2,8 +2,8 @@
 * ============================================================================
 * The inputs sit at vin_cm when it is set and at the block's own vcm
 * otherwise, at the reset trim code. The post script reads the least
-* VDS - VDSAT of the transconductors and CMFB amplifiers; the bias cell's
-* start-up sense device and the trim switches work in triode by design.
+* VDS - VDSAT of every conducting device but the bias cell's start-up, which
+* works in triode by design. The trim switches carry no DC current.
 
 .include ../netlist/gmc_lpf.spice
 .include ../netlist/gmc_transconductor.spice

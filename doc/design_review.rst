@@ -7,8 +7,9 @@ gmc_lpf design review table
 
 The tables below carry every finding of the reviews of the plan: the first review, the second
 review (cases from reading the plan and the specification), the review of the changed plan and
-its probes, and the review of the cell plan for the bias, reference and common-mode feedback
-cells. Each row gives the failing case, its severity, the fix or the reason for none, and the
+its probes, the review of the cell plan for the bias, reference and common-mode feedback cells,
+the review of the plan for the whole layout and the block's benches, and the review of the cell
+plan for the differential trim array and the top. Each row gives the failing case, its severity, the fix or the reason for none, and the
 test, row or run that covers it. A cover that belongs to a part not built yet names that part,
 and the row stands in ``signoff/pending`` under the key given. Figures come from ``signoff run
 signoff/gmc_lpf.toml`` on the extracted netlist unless the row names another run.
@@ -61,18 +62,15 @@ The findings of the first review are listed in the table below.
      - serious
      - The locked limits write cutoff, Q, gain and THD at nine corners and over 30 samples.
      - The ac bench runs every corner and 30 samples at tt_27, each sample trimmed by its own
-       search (``signoff run signoff/gmc_lpf.toml``, schematic): cutoff 1.0024 to 1.0252
-       MHz at the corners and 0.9786 to 1.0184 MHz over the samples. The rows stay listed until
-       the block is drawn (``gmc_lpf:spec:cutoff`` and the others). THD needs the tran bench:
-       ``gmc_lpf:spec:thd``.
+       search, on the extracted top: cutoff 0.9796 to 1.0226 MHz at the corners and 0.9809 to
+       1.0187 MHz over the samples. THD needs the tran bench: ``gmc_lpf:spec:thd``.
    * - 5
      - One unit array on both capacitors moves Q from 0.63 to 0.76.
      - serious
      - C1's bits and fixed part twice C2's.
-     - ``netlist/gmc_trim_array.spice`` gives C1 2, 4, 8 and 16 units a side and C2 1, 2, 4
-       and 8. Q over the corners after trim is 0.682 to 0.716 on the schematic and 0.690 to
-       0.720 with the extracted cells (row ``q_cells``), and ``design/gmc_lpf/trim.md``,
-       section 4, gives it at codes 0 and 15 at both load ends.
+     - ``netlist/gmc_trim_array.spice`` gives C1 2, 4, 8 and 16 units and C2 1, 2, 4 and 8.
+       Q over the corners after trim is 0.695 to 0.721 on the extracted top (row ``q``), and
+       ``design/gmc_lpf/trim.md``, section 4, gives it at codes 0 and 15 at both load ends.
    * - 6
      - ngspice leaves out the resistor's temperature coefficient.
      - serious
@@ -242,15 +240,19 @@ The findings of the review of the changed plan (findings 16 to 22) are listed in
      - serious
      - The guard-ring check holds every resistor body (poly over the poly-resistor marker) as
        well as every NMOS gate inside a closed p-tap ring, on every drawn cell.
-     - ``tests/test_guard_ring.py``: nine cuts round the transconductor's resistor compartment
-       with a fixed seed, all caught; ``make check-ring`` on every drawn cell.
+     - ``tests/test_guard_ring.py``: 16 cuts of 0.6 um with a fixed seed over four cells, four
+       of each kind (p-tap ring, p-tap strip, n-tap ring, n-tap strip), all caught; the check
+       now also holds every PMOS gate inside a closed n-tap ring and finds cut strips between
+       compartments. ``make check-ring`` on every drawn cell and on the top. Cuts it cannot
+       see stand in ``signoff/pending`` (``akitune:check:guard_ring:*``).
    * - probe
      - With every capacitor grounded the MIM nears 31 pF, so the block would sit near the area
        row.
      - moderate
      - The fixed parts float, with a grounded part per side.
-     - The drawn trim array takes 34,292 um2 and the drawn cells 59,891 um2 against 50,000, so
-       the row is at risk: ``gmc_lpf:spec:area``.
+     - The first drawn trim array took 34,292 um2 and the drawn cells 59,891 um2 against 50,000.
+       The differential array of section 7 takes 8,621 um2 and the drawn top 38,978 um2 (row
+       ``area``).
    * - probe
      - With the first drawn trim array extracted in place of its schematic, the cutoff fell by
        10.5 % at the reset code and ss_m40 reached only 0.852 MHz at code 0. The array's wiring
@@ -262,10 +264,11 @@ The findings of the review of the changed plan (findings 16 to 22) are listed in
        the extractions of every drawn cell, and places the end codes for the filter with that
        wiring and without it. Where C2's floating part would fall under two 3 um MIM, the
        grounded part gives way (0.96 pF a side).
-     - Rows ``cutoff_cells`` (0.9825 to 1.0184 MHz) and ``q_cells`` (0.690 to 0.720) on the
-       extracted cells, and ``make check-plan``, which fails when a fresh extraction moves the
-       committed wiring by more than 5 % or 0.01 of scale. The top layout's wiring comes with
-       the next issue: ``akitune:cell:gmc_lpf``.
+     - ``akitune plan --extracted`` now takes the wiring from the extraction of the whole top,
+       and every row runs on it (cutoff 0.9796 to 1.0226 MHz, Q 0.695 to 0.721). ``make
+       check-plan`` fails when a fresh extraction moves the committed wiring by more than 5 % or
+       0.01 of scale. The rows ``cutoff_cells`` and ``q_cells``, which held the extracted cells
+       while the top was missing, were retired.
 
 5. Review of the cell plan
 ==========================
@@ -354,8 +357,9 @@ plan as section 1 of the cells' note (``design/gmc_lpf/cells.md``) now describes
    * - C10
      - The replica and the loads sit in different cells, so no common centroid covers them.
      - note
-     - The top layout places each amplifier beside its node's transconductors.
-     - ``akitune:cell:gmc_lpf``.
+     - The top layout stands each amplifier below its node's transconductors, in the next row.
+     - ``design/gmc_lpf/layout.md``, section 3. The common centroid of replica and loads is not
+       kept across the two cells.
    * - sizing
      - With a one-unit start-up sense device the start-up stayed half on at the cold corners,
        and the core current no longer followed the resistor (found in the sizing runs).
@@ -364,3 +368,132 @@ plan as section 1 of the cells' note (``design/gmc_lpf/cells.md``) now describes
      - ``tests/test_benches.py``: the core current falls by more than 20 % for 1.5 times the
        resistance at ss_m40, tt_27 and ff_125, and the start-up device carries under 0.1 % of
        the core current at ss_m40 and ff_125.
+
+6. Review of the plan for the whole layout
+==========================================
+
+One reviewer read the requirements and the plan as changed for the whole layout, the power-up
+bench and the tool on any specification. Its findings (23 to 27) are listed in the table below.
+Findings 24, 25 and 27 belong to the benches of the issue "Distortion, noise, supply rejection
+and power-up of the whole filter", which covers them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 20 8 30 38
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Cover
+   * - 23
+     - The area row does not close with the grounded array packed to 60 %: the other cells take
+       25,599 um2 and the array 17,667 um2, which leaves about 6,700 um2 for the top's wiring.
+     - serious
+     - Switched units become one MIM between the sides behind a transmission gate, so the
+       switched MIM falls from 16.1 to about 3.3 pF. The top is wired over its cells in metal3
+       and metal4, so wiring takes no area of its own, and the Vcm reference stands turned in
+       the lower row.
+     - Row ``area`` on the drawn top: 38,978 um2, of which the trim array takes 8,621 um2
+       (``signoff run signoff/gmc_lpf.toml``). ``design/gmc_lpf/layout.md`` gives the floor plan.
+   * - 24
+     - A power-up row at 20 mV of vcm fails samples that start correctly, because the CMFB's own
+       mismatch error reaches 21 to 30 mV.
+     - serious
+     - The power-up row holds both outputs and both sides of node X within 150 mV of vcm, and
+       accuracy stays with ``cmfb_error_mc``.
+     - The ``powerup`` bench of the issue named above.
+   * - 25
+     - An operating point taken from a ramp before every trial of the search costs more than 4
+       hours of CPU.
+     - serious
+     - The ac, op and tran decks keep a DC start from nodesets, and only ``powerup`` ramps.
+     - The ac and op decks start from nodesets on the extracted top, which the runner names by
+       the flat extraction's nets (``akitune.bench.flat_probes``). The proof on the 60 crossing
+       samples belongs to the issue named above.
+   * - 26
+     - An NMOS-only series switch measures 1.79 MOhm at ss_m40 with its channel near 1.05 V,
+       and 18 MOhm at 1.62 V.
+     - serious
+     - A transmission gate of nfet_01v8 and pfet_01v8 1/0.15 for each MIM, the PMOS carrying the
+       unit.
+     - ``design/gmc_lpf/trim.md``, section 5: the gate's resistance and the Q it costs at code
+       15 at every corner, by hand and against gates that are shorts.
+       ``tests/test_trim.py::test_q_shift_by_hand_against_a_second_simulation``.
+   * - 27
+     - A 10 us ramp cannot catch the removed start-up device.
+     - moderate
+     - ``powerup`` also runs the start-up bench's slow ramp at tt_27 and ss_m40.
+     - The ``powerup`` bench and the second ``startup_removed`` fault of the issue named above.
+       The cell row ``startup`` and its fault stand meanwhile.
+
+7. Review of the cell plan for the trim array and the top
+=========================================================
+
+The cell plan for the differential trim array and the top (``design/gmc_lpf/layout.md`` as first
+written) was given, with the requirements and the specification, to one reviewer who had no part
+in it. The reviewer worked from arithmetic, the kit's rule decks and 36 single-thread ngspice
+runs of its own decks. Its findings (R1 to R6) are listed in the table below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 20 8 30 38
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Cover
+   * - R1
+     - The floor plan's own estimate, 206 by 197 um, was 40,582 um2, over the 40,000 um2 aim, and
+       the array's unit pitch must keep 1.2 um between bottom plates of different nets
+       (capm.2b), which the estimate left out.
+     - serious
+     - The array was drawn first and the floor plan from its measured box. The Vcm reference is
+       turned a quarter, so the lower row is as wide as the upper one, and the array, redrawn
+       without dummy columns, fits under both.
+     - Row ``area``: 38,978 um2 (193.0 by 202.0 um). The array takes 8,621 um2 at 60 % MIM
+       fill.
+   * - R2
+     - The plan routed the plate nets on metal1 under the plates, which capm.10 forbids. The old
+       array had 690 such metal1 edges under 130 of its 160 MIMs.
+     - serious
+     - The plate nets run on metal2 drop lines and metal1 collecting lines beside the arrays.
+     - ``make check-capm`` (``akitune.capm``) on every drawn cell and on the top: clean, 134
+       MIMs. ``tests/test_capm.py``.
+   * - R3
+     - The plan's Q shift -(G_X / (2 Gm) + G_Y / Gm) leaves out node X's s^2 term, which lowers Q
+       by G_X / (2 Gm) more. The first form gave about half the simulated shift.
+     - moderate
+     - The planner takes dQ/Q = -(G_X + G_Y) / Gm at the pole of code 15.
+     - ``design/gmc_lpf/trim.md``, section 5, by hand and against gates that are shorts at every
+       corner. ``tests/test_trim.py``: ss_m40, -0.53 % by hand and -0.56 % simulated.
+   * - R4
+     - At 1.62 V the divider puts the common mode near 0.99 V and the low side of the signal near
+       0.95 V, where the 1/0.15 PMOS measures 184 to 452 kOhm at ss_m40, and Q at code 15 falls
+       to 0.618 in the reviewer's loop.
+     - moderate
+     - None in this change. Code 15 at ss_m40 is needed only with low passives at 1.62 V, a
+       crossing outside the specification's corners. The reviewer's fix, a pfet_01v8_lvt switch,
+       is a device that the fitting step does not model.
+     - ``akitune:crossing:switch_1v62`` in ``signoff/pending``, for the crossings run of the
+       issue "Hand-over views, the datasheet with its plots, and the crossings of the whole
+       block".
+   * - R5
+     - The plan's room for a larger CMFB pair lay in the upper row, where no CMFB amplifier
+       stands.
+     - moderate
+     - The lower row is set by the bias cell's 72.5 um, so each CMFB amplifier (63.3 um tall)
+       can grow by 9.2 um, about 540 um2, without moving any other cell.
+     - ``design/gmc_lpf/layout.md``, section 3.
+   * - R6
+     - Pair lines side by side give the two sides of a pair unequal neighbours (about 22 fF of
+       coupling to another pair's line on one side only).
+     - minor
+     - Each pair's metal4 lines lie between a vss and a vdd line.
+     - ``design/gmc_lpf/trim.md``, section 3: the extracted capacitance of each side of xp and
+       xn, outp and outn, inp and inn.
+
+The reviewer also found sound the switch table at 1.8 V, the MIM capacitances, the off state of a
+unit (1.6 to 1.7 fF), the floating plate node at 125 C and at power-up, the common-mode load
+against the code, and the coverage of the codes by arithmetic.

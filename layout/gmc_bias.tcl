@@ -203,7 +203,7 @@ foreach {type y} $strips {
 }
 
 # Internal nets named for the testbenches (.ic on pd)
-net_labels {pd su} 0.9
+net_labels {pd su pu} 0.9
 port_labels [dict get $sizes ports] 0.9
 finish $cell $root
 quit -noprompt

@@ -16,6 +16,10 @@ set ::bar_w       1.41   ;# resistor bar width unless a row gives its own
 set ::tracks       {}
 set ::tracks_drawn 0
 set ::labels       {}
+set ::access       {}
+set ::track_cuts   {}
+set ::keepouts     {}
+set ::upper_layers {m2 via1 via2 m3 via3 m4 via4 m5 mimcap mimcc}
 
 # ----------------------------------------------------------------------------
 # Sizes
@@ -40,6 +44,9 @@ proc um {value} { return [format %.3fum $value] }
 proc rect {layer x1 y1 x2 y2} {
     box values [um $x1] [um $y1] [um $x2] [um $y2]
     paint $layer
+    if {$layer in $::upper_layers} {
+        lappend ::keepouts [list $layer $x1 $y1 $x2 $y2]
+    }
 }
 
 proc cut {layer cx cy} {
@@ -84,6 +91,7 @@ proc tap_to_track {cx y_from y_track} {
     set top [expr {$y_track + $::track_h}]
     rect li [expr {$cx - 0.15}] [expr {min($y_from, $y_track)}] [expr {$cx + 0.15}] [expr {max($y_from, $top)}]
     cut mcon $cx [expr {$y_track + $::track_h / 2}]
+    lappend ::track_cuts [list $cx [expr {$y_track + $::track_h / 2}]]
 }
 
 proc draw_tracks {left right rails rail_left} {
@@ -91,8 +99,14 @@ proc draw_tracks {left right rails rail_left} {
         lassign $entry net y
         set start [expr {$net in $rails ? $rail_left : $left}]
         rect m1 $start $y $right [expr {$y + $::track_h}]
+        access $net m1 $start $y $right [expr {$y + $::track_h}]
     }
     set ::tracks_drawn [llength $::tracks]
+}
+
+# A place where the level above may land on a net, written beside the GDS
+proc access {net layer x1 y1 x2 y2} {
+    lappend ::access [list $net $layer $x1 $y1 $x2 $y2]
 }
 
 # ----------------------------------------------------------------------------
@@ -318,9 +332,30 @@ proc finish {cell root} {
     select top cell
     set out [file join $root build gds $cell.gds]
     file mkdir [file dirname $out]
+    write_access [file join $root build gds $cell.access] $cell
     gds write $out
     if {[feedback count] > 0} {
         file delete $out
         puts stderr "error: [feedback count] problems writing $cell, so no GDS was kept"
     }
+}
+
+# Access file: the cell's box, then one line per access place in um
+proc write_access {path cell} {
+    set handle [open $path w]
+    lassign [box values] x1 y1 x2 y2
+    set scale [expr {[cif scale out] * 1.0}]
+    puts $handle [format "box %.3f %.3f %.3f %.3f" [expr {$x1 * $scale}] [expr {$y1 * $scale}] \
+        [expr {$x2 * $scale}] [expr {$y2 * $scale}]]
+    foreach entry $::access {
+        lassign $entry net layer a b c d
+        puts $handle [format "%s %s %.3f %.3f %.3f %.3f" $net $layer $a $b $c $d]
+    }
+    foreach spot $::track_cuts {
+        puts $handle [format "cut mcon %.3f %.3f" {*}$spot]
+    }
+    foreach entry $::keepouts {
+        puts $handle [format "keep %s %.3f %.3f %.3f %.3f" {*}$entry]
+    }
+    close $handle
 }

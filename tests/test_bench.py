@@ -143,3 +143,23 @@ def test_layout_fails_without_sizes(tmp_path, text):
                           cwd=tmp_path, stdin=subprocess.DEVNULL, capture_output=True, text=True)
     assert not (tmp_path / "build" / "gds" / "gmc_transconductor.gds").exists()
     assert "sizes file" in done.stdout + done.stderr
+
+
+# ----------------------------------------------------------------------------
+# Flat extractions
+# ----------------------------------------------------------------------------
+
+def test_inner_probes_take_the_flat_names():
+    from akitune.bench import flat_probes
+    text = ".nodeset v(xdut.xcmx.sa1)=1 v(xdut.xp)=2 v(outp)=3"
+    assert flat_probes(text) == ".nodeset v(xdut.xcmx_sa1)=1 v(xdut.xp)=2 v(outp)=3"
+
+
+@pytest.mark.parametrize("text, flat", [
+    (".subckt top a b\nX0 a b c d sky130_fd_pr__nfet_01v8 w=1 l=1\n.ends\n", True),
+    (".subckt top a b\nxcell a b cell\n.ends\n.subckt cell a b\nR1 a b 1k\n.ends\n", False),
+    (".subckt cell a b\nR1 a b 1k\n.ends\n.subckt top a b\nXcell a b CELL\n.ends\n", False),
+])
+def test_flat_netlist_is_told_from_a_hierarchical_one(text, flat):
+    from akitune.bench import is_flat
+    assert is_flat(text) is flat

@@ -171,3 +171,79 @@ def test_main_prints_millivolts(tmp_path, capsys, text, millivolts):
     match = re.fullmatch(r"sat_margin_mv = (\S+)", printed[0])
     assert match, printed
     assert float(match[1]) == pytest.approx(millivolts, abs=1e-3)
+
+
+# ----------------------------------------------------------------------------
+# Devices told apart by their nets in a flat extraction
+# ----------------------------------------------------------------------------
+
+FLAT = """* flat extraction
+.subckt gmc_lpf a b vdd vss
+X1 vbn vbn vss vss sky130_fd_pr__nfet_01v8 ad=1 pd=4 as=1 ps=4 w=3 l=2
+X12 xbias_su vbn vss vss sky130_fd_pr__nfet_01v8 w=3 l=2
+X2 xbias_pu vss vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=10
+.ends
+"""
+
+
+def flat_dut(number):
+    return f"m.xdut.x{number}.msky130_fd"
+
+
+def test_devices_on_a_skipped_net_are_left_out():
+    from akitune.margin import touching
+    skip = touching(FLAT, ["xbias_su", "xbias_pu"])
+    assert skip == ["m.xdut.x12.", "m.xdut.x2."]
+    text = table([(flat_dut(1), 2e-6, 0.40, 0.20), (flat_dut(12), 2e-6, 0.01, 0.20),
+                  (flat_dut(2), 2e-6, 0.02, 0.20)])
+    assert smallest(text)[1] == flat_dut(12)
+    margin, name = smallest(text, skip=skip)
+    assert name == flat_dut(1)
+    assert margin == pytest.approx(0.20)
+
+
+def test_a_skipped_net_missing_from_the_netlist_fails():
+    from akitune.margin import touching
+    with pytest.raises(MarginError, match="no net xbias_start"):
+        touching(FLAT, ["xbias_start"])
+
+
+def test_skip_net_without_netlist_fails(tmp_path, capsys):
+    log = tmp_path / "run.log"
+    log.write_text(table([(flat_dut(1), 2e-6, 0.40, 0.20)]))
+    assert main(["--skip-net", "xbias_su", str(log)]) == 1
+    assert "needs --netlist" in capsys.readouterr().err
+
+
+def test_skip_net_on_the_command_line(tmp_path, capsys):
+    log = tmp_path / "run.log"
+    log.write_text(table([(flat_dut(1), 2e-6, 0.40, 0.20), (flat_dut(12), 2e-6, 0.01, 0.20)]))
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(FLAT)
+    assert main(["--netlist", str(netlist), "--skip-net", "xbias_su", str(log)]) == 0
+    assert "sat_margin_mv = 200" in capsys.readouterr().out
+
+
+HIERARCHY = """* schematic
+.subckt gmc_lpf a b vdd vss
+xbias vbn vdd vss gmc_bias
+xm1 a vbn vss vss sky130_fd_pr__nfet_01v8 w=1 l=1
+.ends gmc_lpf
+.subckt gmc_bias vbn vdd vss
+xm5 pd su vss vss sky130_fd_pr__nfet_01v8 w=1 l=1
+xm6 su vss pu vdd sky130_fd_pr__pfet_01v8 w=0.42 l=10
+xm1 vbn vbn vss vss sky130_fd_pr__nfet_01v8 w=3 l=2
+.ends gmc_bias
+"""
+
+
+def test_a_schematic_is_walked_to_the_same_net_names():
+    from akitune.margin import touching
+    assert touching(HIERARCHY, ["xbias_su"]) == ["m.xdut.xbias.xm5.", "m.xdut.xbias.xm6."]
+    assert touching(HIERARCHY, ["vbn"]) == ["m.xdut.xbias.xm1.", "m.xdut.xm1."]
+
+
+def test_a_netlist_with_two_tops_fails():
+    from akitune.margin import touching
+    with pytest.raises(MarginError, match="2 top subcircuits"):
+        touching(FLAT + ".subckt other a\nX1 a a a a sky130_fd_pr__nfet_01v8\n.ends\n", ["xbias_su"])
