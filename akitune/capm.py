@@ -3,11 +3,12 @@
 # ============================================================================
 
 import argparse
-import os
 import sys
 from dataclasses import dataclass, field
 
 import klayout.db as db
+
+from . import gds
 
 RULE  = "capm.10"
 SHOWN = 3
@@ -47,26 +48,13 @@ class Result:
 # ----------------------------------------------------------------------------
 
 def _load(gds_path, cell):
-    if not os.path.isfile(gds_path):
-        raise CapmError(f"GDS file not found: {gds_path}")
-
-    layout = db.Layout()
     try:
-        layout.read(str(gds_path))
-    except RuntimeError as error:
-        raise CapmError(f"cannot read {gds_path}: {error}") from error
-
-    top = layout.cell(cell)
-    if top is None:
-        raise CapmError(f"cell {cell} not found in {gds_path}")
-    return layout, top
+        return gds.load(gds_path, cell)
+    except gds.GdsError as error:
+        raise CapmError(str(error)) from None
 
 
-def _region(layout, top, layer):
-    index = layout.find_layer(*layer)
-    if index is None:
-        return db.Region()
-    return db.Region(top.begin_shapes_rec(index)).merged()
+_region = gds.region
 
 
 # ----------------------------------------------------------------------------

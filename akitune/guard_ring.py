@@ -3,10 +3,11 @@
 # ============================================================================
 
 import argparse
-import os
 import sys
 
 import klayout.db as db
+
+from . import gds
 
 HEADER = "guard ring missing, open or cut"
 
@@ -39,27 +40,13 @@ class GuardRingError(Exception):
 # ----------------------------------------------------------------------------
 
 def _load(gds_path, cell):
-    if not os.path.isfile(gds_path):
-        raise GuardRingError(f"GDS file not found: {gds_path}")
-
-    layout = db.Layout()
     try:
-        layout.read(str(gds_path))
-    except RuntimeError as error:
-        raise GuardRingError(f"cannot read {gds_path}: {error}") from error
-
-    top = layout.cell(cell)
-    if top is None:
-        raise GuardRingError(f"cell {cell} not found in {gds_path}")
-    return layout, top
+        return gds.load(gds_path, cell)
+    except gds.GdsError as error:
+        raise GuardRingError(str(error)) from None
 
 
-# Placed cells are read flat, so a top cell answers for every device below it
-def _region(layout, top, layer):
-    index = layout.find_layer(*layer)
-    if index is None:
-        return db.Region()
-    return db.Region(top.begin_shapes_rec(index)).merged()
+_region = gds.region
 
 
 # ----------------------------------------------------------------------------
