@@ -45,8 +45,8 @@ CI runs `bash .ci/run`, which checks the tools, calls `make test` and prints `si
 The project needs these tools of the machine image: `signoff`, `magic`, `netgen`, `ngspice`,
 `klayout` and Python 3.11, with the sky130A PDK under `$PDK_ROOT`. `signoff` is the project's
 sign-off. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in
-`signoff/pending` with its reason, which is the state of this project until every cell of
-`gmc_lpf` is built.
+`signoff/pending` with its reason, which is the state of this project until every row of
+`gmc_lpf` has its bench and is met.
 
 ## 3. Files
 

@@ -103,7 +103,7 @@ at code 15, which the 4 bits cannot bring back, while Q (0.721), gain (-0.045 dB
 
 Each MIM of a unit is switched by an nfet_01v8 and a pfet_01v8 of 1/0.15 um. The gate measures
 6.4 kOhm (ff_125) to 42.3 kOhm (ss_m40) with its channel at the output common mode, and lowers Q
-at code 15 by 0.16 % (ff_125) to 0.56 % (ss_m40) against ideal switches (trim report, section 5).
+at code 15 by 0.14 % (ff_125) to 0.61 % (ss_m40) against ideal switches (trim report, section 5).
 
 ## 6. Layout
 
