@@ -91,13 +91,20 @@ proc read_access {root child} {
     if {![file readable $path]} { error "access file $path is missing" }
     set handle [open $path]
     set found [dict create places {} cuts {} keeps {}]
+    set number 0
     foreach line [split [read $handle] \n] {
-        switch -- [lindex $line 0] {
-            ""      { }
-            box     { }
-            cut     { dict lappend found cuts [lrange $line 2 3] }
-            keep    { dict lappend found keeps [lrange $line 1 5] }
-            default { dict lappend found places $line }
+        incr number
+        set words [regexp -all -inline {\S+} $line]
+        set fields [list [lindex $words 0] [llength $words]]
+        if {$fields eq {place 7} && [lindex $words 2] in {m1 m3}} {
+            dict lappend found places [lrange $words 1 end]
+        } elseif {$fields eq {cut 4}} {
+            dict lappend found cuts [lrange $words 2 3]
+        } elseif {$fields eq {keep 6}} {
+            dict lappend found keeps [lrange $words 1 5]
+        } elseif {$words ne ""} {
+            close $handle
+            error "line $number of $path is not a place, cut or keep: $line"
         }
     }
     close $handle
@@ -107,7 +114,8 @@ proc read_access {root child} {
 proc cell_box {child} {
     load $child
     select top cell
-    set found [lmap value [box values] { expr {$value / 200.0} }]
+    set scale [internal_per_um]
+    set found [lmap value [box values] { expr {double($value) / $scale} }]
     select clear
     return $found
 }
@@ -175,7 +183,7 @@ proc turn_box {orient origin box} {
 
 # Each instance's origin puts its cell's own coordinates into the top's.
 set origins [dict create]
-set frames  [dict create]
+set block_right 0.0
 set gap [dict get $rule cell_gap]
 set y 0.0
 foreach row $rows {
@@ -186,7 +194,8 @@ foreach row $rows {
         set child [lindex [dict get $instances $name] 0]
         lassign [turn_box $orient {0 0} [dict get $boxes $child]] x1 y1 x2 y2
         set origin [list [expr {$x - $x1}] [expr {$y - $y1}]]
-        set where [list child 0 0 parent [expr {round([lindex $origin 0] * 200)}] [expr {round([lindex $origin 1] * 200)}]]
+        set scale [internal_per_um]
+        set where [list child 0 0 parent [expr {round([lindex $origin 0] * $scale)}] [expr {round([lindex $origin 1] * $scale)}]]
         if {$orient eq ""} {
             getcell $child {*}$where
         } else {
@@ -194,16 +203,13 @@ foreach row $rows {
         }
         identify $name
         dict set origins $name $origin
-        dict set frames $name [list $x $y [expr {$x + $x2 - $x1}] [expr {$y + $y2 - $y1}]]
+        set block_right [expr {max($block_right, $x + $x2 - $x1)}]
         set x [expr {$x + $x2 - $x1 + $gap}]
         set height [expr {max($height, $y2 - $y1)}]
     }
     lappend row_tops [expr {$y + $height}]
     set y [expr {$y + $height + $gap}]
 }
-set block_right 0.0
-dict for {name frame} $frames { set block_right [expr {max($block_right, [lindex $frame 2])}] }
-set block_top [lindex $row_tops end]
 
 # ----------------------------------------------------------------------------
 # Lanes

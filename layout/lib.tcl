@@ -41,6 +41,9 @@ proc sizes_read {path cell} {
 
 proc um {value} { return [format %.3fum $value] }
 
+# Magic's internal units in one um, for commands that take no um suffix
+proc internal_per_um {} { return [expr {round(1.0 / [cif scale out])}] }
+
 proc rect {layer x1 y1 x2 y2} {
     box values [um $x1] [um $y1] [um $x2] [um $y2]
     paint $layer
@@ -340,16 +343,13 @@ proc finish {cell root} {
     }
 }
 
-# Access file: the cell's box, then one line per access place in um
+# Access file: one line per landing place, contact on a track and piece of
+# upper metal, in um
 proc write_access {path cell} {
     set handle [open $path w]
-    lassign [box values] x1 y1 x2 y2
-    set scale [expr {[cif scale out] * 1.0}]
-    puts $handle [format "box %.3f %.3f %.3f %.3f" [expr {$x1 * $scale}] [expr {$y1 * $scale}] \
-        [expr {$x2 * $scale}] [expr {$y2 * $scale}]]
     foreach entry $::access {
         lassign $entry net layer a b c d
-        puts $handle [format "%s %s %.3f %.3f %.3f %.3f" $net $layer $a $b $c $d]
+        puts $handle [format "place %s %s %.3f %.3f %.3f %.3f" $net $layer $a $b $c $d]
     }
     foreach spot $::track_cuts {
         puts $handle [format "cut mcon %.3f %.3f" {*}$spot]

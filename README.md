@@ -109,7 +109,7 @@ and cutoff beside the search's on the schematic.
 
 ## 6. Layout
 
-Each cell's Magic script writes its GDS and, beside it, an access file with the cell's box, its
+Each cell's Magic script writes its GDS and, beside it, an access file with its
 metal1 tracks and metal3 pins by net, the contacts on its tracks and its upper metal.
 `layout/gmc_lpf.tcl` reads the top's netlist, places the cells in rows, and wires every port in
 metal3 drops and metal4 lanes over the cells, never over the trim array. `make check-ring` runs
