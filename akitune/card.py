@@ -14,6 +14,9 @@
 # --held searches the trim code at the corner's temperature with the
 # resistors as the card gives them there, then holds that code at -40 and
 # 125 C with the resistors scaled by the card's coefficient at each.
+# --passives runs the deck unscaled with both passive corners at one end, the
+# crossing that the kit's corners do not pair with ss or ff transistors.
+# --thd reads the tone that a tran deck wrote to tran.txt.
 
 import argparse
 import os
@@ -23,6 +26,7 @@ import sys
 from pathlib import Path
 
 from . import bench, margin, models, spice
+from . import thd as tone
 
 NEEDED = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_RES_SCALE")
 HELD_NEEDED = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR")
@@ -44,6 +48,36 @@ def scaled_header(header_text, scale, folder):
     if swapped != 1:
         raise spice.SpiceError(f"the header holds {swapped} resistor parameter files, not one")
     return lines
+
+
+# the passive corners' names in the kit's parameter and rescap files
+PASSIVE_FILES = (re.compile(r"(parameters_(?:res|cap)_)(nom|low|high)(\.spice)"),
+                 re.compile(r"(res_)(typical|low|high)(__cap_)(typical|low|high)((?:__lin)?\.spice)"))
+
+
+def crossed_header(header_text, passives):
+    """The header with both passive corners set to passives (low or high).
+
+    Exactly the two parameter files and the two rescap files are swapped, and
+    each swapped file must exist.
+    """
+    if passives not in ("low", "high"):
+        raise spice.SpiceError(f"passive corner {passives!r} is neither low nor high")
+    lines, swapped = [], 0
+    for line in header_text.splitlines():
+        if re.match(r"\s*\.include\b", line, re.I):
+            changed = PASSIVE_FILES[0].sub(rf"\g<1>{passives}\g<3>", line)
+            changed = PASSIVE_FILES[1].sub(rf"\g<1>{passives}\g<3>{passives}\g<5>", changed)
+            if any(pattern.search(line) for pattern in PASSIVE_FILES):
+                swapped += 1
+                path = changed.split(None, 1)[1].strip().strip('"')
+                if not Path(path).is_file():
+                    raise spice.SpiceError(f"the crossed header names {path}, which does not exist")
+            line = changed
+        lines.append(line)
+    if swapped != 4:
+        raise spice.SpiceError(f"the header holds {swapped} passive corner files, not four")
+    return "\n".join(lines) + "\n"
 
 
 def header_parameters(lines):
@@ -73,15 +107,21 @@ def resistor_corner(header_text):
     return RES_CORNERS[found[0]]
 
 
-def deck(header_path, netlist_path, bench_path, scale, folder, temp=None, extra=()):
+def deck(header_path, netlist_path, bench_path, scale, folder, temp=None, extra=(), passives=None):
     """A card deck: the scaled header, the deck, then the header's and the extra parameters."""
-    header = scaled_header(Path(header_path).read_text(), scale, folder)
+    text = Path(header_path).read_text()
+    if passives:
+        text = crossed_header(text, passives)
+    header = scaled_header(text, scale, folder)
     if temp is not None:
         header = with_temperature(header, temp)
     body = bench.deck_body(bench_path, [netlist_path])
     if bench.is_flat(Path(netlist_path).read_text()):
         body = bench.flat_probes(body)
-    return "\n".join([f"card run of {Path(bench_path).name} with res_xhigh_po x {scale:g}",
+    title = f"card run of {Path(bench_path).name} with res_xhigh_po x {scale:g}"
+    if passives:
+        title += f", passives {passives}"
+    return "\n".join([title,
                       *header, body, *header_parameters(header), *extra, ".end", ""])
 
 
@@ -119,14 +159,24 @@ def value_of(printed, name):
         raise spice.SpiceError(f"{name} is not a number: {found[0]!r}") from None
 
 
-def run(bench_path, environ=os.environ, margins=(), skip_nets=()):
-    folder = _environment(environ, NEEDED)
-    try:
-        scale = float(environ["SIGNOFF_RES_SCALE"])
-    except ValueError:
-        raise spice.SpiceError(f"SIGNOFF_RES_SCALE is not a number: {environ['SIGNOFF_RES_SCALE']!r}") from None
-    text = deck(environ["SIGNOFF_HEADER"], environ["SIGNOFF_NETLIST"], bench_path, scale, folder)
+def run(bench_path, environ=os.environ, margins=(), skip_nets=(), passives=None, thd=False):
+    """The deck behind the scaled header; with passives, at the crossing with those passives instead."""
+    if passives:
+        folder = _environment(environ, HELD_NEEDED)
+        scale = 1.0
+    else:
+        folder = _environment(environ, NEEDED)
+        try:
+            scale = float(environ["SIGNOFF_RES_SCALE"])
+        except ValueError:
+            raise spice.SpiceError(f"SIGNOFF_RES_SCALE is not a number: {environ['SIGNOFF_RES_SCALE']!r}") from None
+    text = deck(environ["SIGNOFF_HEADER"], environ["SIGNOFF_NETLIST"], bench_path, scale, folder, passives=passives)
     printed, log = simulate(text, folder, "card", environ)
+    if thd:
+        try:
+            printed += tone.figures(folder / "tran.txt", log)
+        except tone.ThdError as error:
+            raise spice.SpiceError(f"thd: {error}") from None
     if margins:
         try:
             skip = margin.touching(Path(environ["SIGNOFF_NETLIST"]).read_text(), skip_nets) if skip_nets else ()
@@ -175,9 +225,15 @@ def main(argv=None):
                         help="leave the devices that touch this net out of the margin, repeatable")
     parser.add_argument("--held", action="store_true",
                         help="search at the corner, then hold the code at -40 and 125 C on the card")
+    parser.add_argument("--passives", choices=("low", "high"), default=None,
+                        help="run at the crossing with both passive corners at this end, unscaled")
+    parser.add_argument("--thd", action="store_true",
+                        help="also read the distortion of the tone the deck wrote to tran.txt")
     args = parser.parse_args(argv)
     try:
-        printed = run_held(args.bench) if args.held else run(args.bench, margins=args.margin, skip_nets=args.skip_net)
+        printed = run_held(args.bench) if args.held else run(args.bench, margins=args.margin,
+                                                               skip_nets=args.skip_net, passives=args.passives,
+                                                               thd=args.thd)
     except (OSError, subprocess.TimeoutExpired, spice.SpiceError) as error:
         print(f"card: {error}", file=sys.stderr)
         return 1

@@ -15,7 +15,6 @@ SPEC   = Path("specs") / "gmc_lpf.toml"
 SIZES  = Path("design") / "gmc_lpf" / "sizes.json"
 REPORT = Path("design") / "gmc_lpf" / "sizing.md"
 PLAN   = Path("design") / "gmc_lpf" / "trim.md"
-AC     = Path("benches") / "ac.sp"
 
 
 def _corners(root, names=None):
@@ -121,27 +120,31 @@ def _plan(args):
     planned, figures = trim.plan(root, spec, sizes, build, jobs=args.jobs, wired=wired)
     figures["runs"] += runs
     figures["pairs"] = pairs
-    deck = trim.ac_deck(spec, planned["trim_plan"]["reset"])
+    decks = trim.decks(spec, planned)
     if args.check:
         found = size.differences(trim.planned(sizes), trim.planned(planned))
-        if not (root / AC).is_file() or (root / AC).read_text() != deck:
-            found.append(f"{AC} differs from the deck that akitune.trim writes")
+        for path, text in decks.items():
+            if not (root / path).is_file() or (root / path).read_text() != text:
+                found.append(f"{path} differs from the deck that akitune.trim writes")
         if measured:
             found += trim.wiring_differences(committed, measured)
+            lost = trim.unstarted((root / args.extracted / f"{trim.TOP}.spice").read_text(), sizes)
+            found += [f"net {net} of the extraction has no starting point in the benches" for net in lost]
         for line in found:
             print(f"akitune plan: {line}")
         if found:
             print(f"akitune plan: the committed plan differs from the rebuilt one; run akitune plan and commit it")
             return 1
-        print(f"akitune plan: the trim array, predicted codes and {AC} agree with a new plan "
+        print(f"akitune plan: the trim array, predicted codes and {', '.join(map(str, decks))} agree with a new plan "
               f"({figures['runs']} ngspice runs)")
         return 0
     size.write(planned, root / SIZES)
     for cell in ("gmc_trim_array", "gmc_lpf"):
         netlist.write(root / SIZES, cell, root / "netlist" / f"{cell}.spice")
     (root / PLAN).write_text(trim.render(spec, planned, figures))
-    (root / AC).write_text(deck)
-    print(f"akitune plan: wrote {SIZES}, {PLAN} and {AC} from {figures['runs']} ngspice runs")
+    for path, text in decks.items():
+        (root / path).write_text(text)
+    print(f"akitune plan: wrote {SIZES}, {PLAN}, {', '.join(map(str, decks))} from {figures['runs']} ngspice runs")
     return 0
 
 

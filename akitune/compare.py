@@ -8,13 +8,18 @@ import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
-from . import bench, fit, models, netlist, size, spice, trim
+from . import bench, fit, models, netlist, report, size, spice, trim
+from . import spec as specification
+from . import distortion, thd
 
 DECKS      = Path("benches") / "compare"
 TOLERANCES = Path("tests") / "cases" / "compare" / "tolerances.toml"
 PENDING    = Path("signoff") / "pending"
 SIZES      = Path("design") / "gmc_lpf" / "sizes.json"
 AC         = Path("benches") / "ac.sp"
+TRAN       = Path("benches") / "tran.sp"
+NOISE      = Path("benches") / "noise.sp"
+SPEC       = Path("specs") / "gmc_lpf.toml"
 PREFIX     = "akitune:compare:"
 CELL       = "gmc_transconductor"
 
@@ -369,12 +374,49 @@ def trim_search(root, cards, corner, folder):
             ("trim_cutoff", "Hz", plan["cutoff_hz"][corner.name], values["cutoff_hz"])]
 
 
+def filter_noise(root, cards, corner, folder):
+    """The sizing report's thermal noise by hand beside the noise bench, at the typical corner.
+
+    The hand figure leaves out flicker noise, which the bench counts from 1 kHz.
+    """
+    if corner.name != size.TYPICAL:
+        return []
+    root = Path(root)
+    spec = specification.load(root / SPEC, root)
+    sizes = netlist.load(root / SIZES)
+    _, hand = size.size(spec, cards)
+    predicted = report.noise_estimate(spec, sizes, cards, hand)["vn_uvrms"]
+    body = trim.deck_body(root, (root / NOISE).read_text())
+    values = spice.run(body, folder, corner, want=("vn_out_uvrms",)).values
+    return [("noise", "uVrms", predicted, values["vn_out_uvrms"])]
+
+
+def filter_distortion(root, cards, corner, folder):
+    """The tran bench's THD by the project's DFT beside ngspice's fourier and the hand HD3, at the typical corner."""
+    if corner.name != size.TYPICAL:
+        return []
+    root = Path(root)
+    body = trim.deck_body(root, (root / TRAN).read_text())
+    result = spice.run(body, folder, corner, want=("trim_code",))
+    try:
+        found = dict(thd.readings(Path(folder) / "tran.txt", result.log, frequency=trim.TONE_HZ,
+                                  count=trim.HARMONICS))
+    except thd.ThdError as error:
+        raise CompareError(f"tran at {corner.name}: {error}") from None
+    try:
+        hand = distortion.hand_thd(root)["thd_pct"]
+    except distortion.DistortionError as error:
+        raise CompareError(f"hand THD: {error}") from None
+    return [("thd_fourier", "%", found["thd_fourier_pct"], found["thd_pct"]),
+            ("thd_hand", "%", hand, found["thd_pct"])]
+
+
 CIRCUITS = {"device_gm": device_gm, "cs_gain": cs_gain, "cascode_rout": cascode_rout,
             "pair_range": pair_range, "cell_gm": cell_gm, "core_current": core_current,
-            "trim_search": trim_search}
+            "trim_search": trim_search, "filter_noise": filter_noise, "filter_distortion": filter_distortion}
 QUANTITIES = ("device_gm_nfet", "device_gm_pfet", "cs_gain", "cascode_rout", "pair_input_low",
               "pair_input_high", "pair_output_low", "pair_output_high", "cell_gm", "core_current",
-              "trim_code", "trim_cutoff")
+              "trim_code", "trim_cutoff", "noise", "thd_fourier", "thd_hand")
 
 
 # ----------------------------------------------------------------------------

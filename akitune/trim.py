@@ -16,10 +16,13 @@ INVERTER = (1.0, 0.15)  # W, L of the bit inverters' devices (um)
 PLANNED_SPREAD = 1.76   # first cut of the cutoff spread, before any run
 C2_FLOAT_LEAST = 2 * MIM_AREA * 3.15 ** 2     # F differential, two MIM of 3 um
 FIRST_CODE, LAST_CODE = 0, 15
+BITS = 4
+HARMONICS = 5
 SEARCH_SWEEP = "ac dec 50 10k 10meg"
 MEASURE_SWEEP = "ac dec 50 1k 10meg"
 DECK_CELLS = ("gmc_transconductor", "gmc_cmfb", "gmc_bias", "gmc_vcm", "gmc_trim_array", "gmc_lpf")
 TOP = "gmc_lpf"
+SIZES = Path("design") / "gmc_lpf" / "sizes.json"
 
 
 class TrimError(Exception):
@@ -177,9 +180,10 @@ def search_lines(target):
 RULE = "* " + "=" * 76
 
 STIMULUS = """.param b0=0 b1=0 b2=0 b3=0 cload={cload} vin_cm=0 held=0 code_in=-1
+.param ain=1 asup=0 amp={amp:g} fin={fin:g}
 
 * supply, trim code and ADC load
-vdd      vdd   0     {{vdd}}
+vdd      vdd   0     dc {{vdd}} ac {{asup}}
 vt0      t0    0     {{b0*vdd}}
 vt1      t1    0     {{b1*vdd}}
 vt2      t2    0     {{b2*vdd}}
@@ -190,52 +194,224 @@ cln      outn  0     {{cload}}
 * inputs at vin_cm when it is set, at the block's own vcm otherwise
 evin     vin   vfix  vcm   0     {{ternary_fcn(vin_cm > 0, 0, 1)}}
 vvin     vfix  0     {{vin_cm}}
-vinp     inp   vin   dc 0  ac 0.5
-vinn     inn   vin   dc 0  ac -0.5
+vinp     inp   vin   dc 0  ac {{ain/2}}   sin(0 {{amp/4}} {{fin}})
+vinn     inn   vin   dc 0  ac {{-ain/2}}  sin(0 {{-amp/4}} {{fin}})
 
 * filter under test
 xdut     inp   inn   outp  outn  vcm   t0    t1    t2    t3    vdd   0     gmc_lpf
 vheld    held  0     {{held}}
 vcodein  codein 0    {{code_in}}
 
-* Starting point on every node the CMFB loops hold, and 1 TOhm from every node
-* to ground. Without them ngspice's gmin stepping can settle where the CMFB
-* degeneration resistors, whose card raises R with the voltage across them,
-* hold hundreds of volts. The shunts draw picoamperes.
-.nodeset v(outp)={{0.615*vdd}} v(outn)={{0.615*vdd}} v(xdut.xp)={{0.615*vdd}} v(xdut.xn)={{0.615*vdd}}
-.nodeset v(xdut.vcmfbx)={{vdd-1.12}} v(xdut.vcmfby)={{vdd-1.12}} v(xdut.vbn)=0.62 v(xdut.vbp)={{vdd-1.35}}
-.nodeset v(xdut.xcmx.sa1)={{0.615*vdd-0.7}} v(xdut.xcmx.sa2)={{0.615*vdd-0.7}} v(xdut.xcmx.da)={{vdd-1.12}}
-.nodeset v(xdut.xcmx.sb1)={{0.615*vdd-0.7}} v(xdut.xcmx.sb2)={{0.615*vdd-0.7}}
-.nodeset v(xdut.xcmy.sa1)={{0.615*vdd-0.7}} v(xdut.xcmy.sa2)={{0.615*vdd-0.7}} v(xdut.xcmy.da)={{vdd-1.12}}
-.nodeset v(xdut.xcmy.sb1)={{0.615*vdd-0.7}} v(xdut.xcmy.sb2)={{0.615*vdd-0.7}}
+* Starting point on every net of the block but the trim bits' inverter
+* outputs and the units' inner plates, and 1 TOhm from every node to ground.
+* The first operating point starts from the formulas below; the control
+* block then copies its solution into the start parameters, so every later
+* reset starts on it. From there ngspice's Newton iteration converges at
+* once at every corner but ff_m40, where gmin stepping still runs from that
+* start and settles on the same state. From a start that is far off, gmin
+* stepping can settle where the degeneration resistors, whose card lowers R
+* at large voltages across them, hold hundreds of volts, or with node X
+* below ground and both outputs near vdd (3 of 60 samples at ss, -40 C and
+* 1.62 V), and a trial can then read a wrong cutoff without failing. The
+* shunts draw picoamperes.
+{nodesets}
 .options rshunt=1e12
 """
 
 
-def ac_deck(spec, reset_code):
+def _segments(sizes, cell, role):
+    count = netlist.device(sizes, cell, role).get("segments", 1)
+    if not (isinstance(count, int) and count >= 1):
+        raise TrimError(f"{cell} {role} has {count!r} segments")
+    return count
+
+
+def start_values(sizes):
+    """{net: starting voltage} for every net of the block, the inner ones as instance.net.
+
+    The output common mode is the divider's share of vdd; each cell's inner
+    nets sit a device's VGS or VDSAT from it or from a rail.
+    """
+    upper = _segments(sizes, "gmc_vcm", "divider_top")
+    lower = _segments(sizes, "gmc_vcm", "divider_bottom")
+    total = upper + lower
+    common = f"{lower}/{total}*vdd"
+    values = {"outp": common, "outn": common, "vcm": common}
+    cells = {"gmc_transconductor": {"s1": f"{common}-0.72", "s2": f"{common}-0.72", "d1": "vdd-0.16", "d2": "vdd-0.16",
+                                    **{f"xr_{index}": f"{common}-0.72" for index in
+                                       range(1, _segments(sizes, "gmc_transconductor", "degeneration"))}},
+             "gmc_cmfb": {"sa1": f"{common}-0.7", "sa2": f"{common}-0.7", "sb1": f"{common}-0.7",
+                          "sb2": f"{common}-0.7", "da": "vdd-1.12", "fa": "vdd-0.2", "fb": "vdd-0.2"},
+             "gmc_bias": {"pd": "vdd-1.2", "rs": "0.05", "su": "0.01", "pu": "vdd-0.2"},
+             "gmc_vcm": {**{f"xrt_{index}": f"{total - index}/{total}*vdd" for index in range(1, upper)},
+                         **{f"xrb_{index}": f"{lower - index}/{total}*vdd" for index in range(1, lower)}},
+             "gmc_trim_array": {}}
+    resistor = _segments(sizes, "gmc_bias", "core_resistor")
+    cells["gmc_bias"].update({f"xr_{index}": f"{0.05 * (1 - index / resistor):.4g}" for index in range(1, resistor)})
+    rails = {"vcmfbx": "vdd-1.12", "vcmfby": "vdd-1.12", "vbn": "0.62", "vbp": "vdd-1.35", "xp": common, "xn": common}
+    for instance, kind, nets in netlist.TOPOLOGY[TOP]:
+        cell = kind.split(":", 1)[1]
+        for net in nets:
+            if net in rails:
+                values[f"xdut.{net}"] = rails[net]
+        for net, value in cells[cell].items():
+            values[f"xdut.{instance}.{net}"] = value
+    # Gm_in's sources follow its inputs, which sit at vin_cm when it is set
+    for net in ("s1", "s2", *(f"xr_{index}" for index in range(1, _segments(sizes, "gmc_transconductor", "degeneration")))):
+        values[f"xdut.xgin.{net}"] = f"ternary_fcn(vin_cm > 0, vin_cm, {common})-0.72"
+    return values
+
+
+def start_name(net):
+    """The parameter that carries a net's starting point once the first operating point is found."""
+    return "start_" + net.removeprefix("xdut.").replace(".", "_")
+
+
+def capture_lines(sizes):
+    """Control lines that set every net's starting point to the operating point just found."""
+    lines = []
+    for net in start_values(sizes):
+        lines += [f"let start_now = v({net})", f"alterparam {start_name(net)} = $&start_now"]
+    return lines
+
+
+def extracted_nets(text):
+    """(ports, inner nets) of the one subcircuit of a flat extraction."""
+    ports, nets, inside = None, set(), False
+    for line in text.splitlines():
+        words = line.split()
+        if not words or words[0].startswith(("*", "+")):
+            continue
+        keyword = words[0].lower()
+        if keyword == ".subckt":
+            if ports is not None:
+                raise TrimError("the extraction holds more than one subcircuit")
+            ports, inside = words[2:], True
+        elif keyword == ".ends":
+            inside = False
+        elif inside and keyword[0] in "xcr":
+            terminals = [word for word in words[1:] if "=" not in word][:-1] if keyword[0] == "x" else words[1:3]
+            nets.update(terminals)
+    if ports is None:
+        raise TrimError("the extraction holds no subcircuit")
+    return ports, nets - set(ports)
+
+
+def unstarted(extracted_text, sizes):
+    """Inner nets of the flat extraction that no nodeset reaches.
+
+    The trim bits' inverter outputs are driven, and the units' inner plates
+    float behind an open gate at a level that leakage sets, so neither has one.
+    """
+    _, nets = extracted_nets(extracted_text)
+    started = {net.removeprefix("xdut.").replace(".", "_") for net in start_values(sizes)}
+    left = {f"xtrim_trimb{bit}" for bit in range(BITS)}
+    left |= {f"xtrim_u{node}{bit}{side}" for bit in range(BITS) for node in "xy" for side in "pn"}
+    return sorted(nets - started - left)
+
+
+# A start parameter below this is unset, and the nodeset takes its formula
+UNSET = -10
+
+
+def nodeset_lines(sizes, per_line=3):
+    values = start_values(sizes)
+    names = [start_name(net) for net in values]
+    lines = [".param " + " ".join(f"{name}={UNSET}" for name in names[index:index + 6])
+             for index in range(0, len(names), 6)]
+    entries = [f"v({net})={{ternary_fcn({name} > {UNSET + 1}, {name}, {value})}}"
+               for (net, value), name in zip(values.items(), names)]
+    lines += [".nodeset " + " ".join(entries[index:index + per_line]) for index in range(0, len(entries), per_line)]
+    return "\n".join(lines)
+
+
+def stimulus(load, sizes):
+    return STIMULUS.format(cload=f"{1e12 * load:g}p", nodesets=nodeset_lines(sizes), amp=TONE_VPP, fin=TONE_HZ)
+
+
+def _checked(reset_code):
+    if not (isinstance(reset_code, int) and 0 <= reset_code <= LAST_CODE):
+        raise TrimError(f"reset code {reset_code!r} is not a code from 0 to {LAST_CODE}")
+
+
+def _indented(lines, depth=1):
+    """Lines indented inside a control block; blank lines and comments stay at the margin."""
+    return [line if not line or line.startswith("*") else f"{'  ' * depth}{line}" for line in lines]
+
+
+def choice_lines(target):
+    """The code search, or the code that code_in gives."""
+    return ["* code search, or the code that code_in gives",
+            "if code_in_run < 0",
+            *_indented(search_lines(target)),
+            "else",
+            "  setplot const",
+            "  let code = code_in_run",
+            "  let runs = 0",
+            "  let failed = 0",
+            "end"]
+
+
+def _deck(title, about, spec, sizes, start, trimmed):
+    """A bench deck: the stimulus, the start, the search and the figures at the found code.
+
+    No figure follows a failed search, so its rows read as not measured.
+    """
+    load = sum(spec.filter.load) / 2
+    return "\n".join([title,
+                      RULE,
+                      *about,
+                      "",
+                      ".include ../netlist/gmc_lpf.spice",
+                      *(f".include ../netlist/{cell}.spice" for cell in DECK_CELLS[:-1]),
+                      "",
+                      stimulus(load, sizes),
+                      ".control",
+                      *start,
+                      "",
+                      *choice_lines(spec.filter.cutoff),
+                      "",
+                      "* figures at the found code, none after a failed search",
+                      "if failed > 0.5",
+                      "  echo code search failed: a trial's cutoff was not measured",
+                      "else",
+                      *_indented(code_lines("code")),
+                      "  let trim_code = code",
+                      "  let search_runs = runs",
+                      "  print trim_code",
+                      "  print search_runs",
+                      *_indented(start_lines()),
+                      *_indented(trimmed),
+                      "end",
+                      ".endc",
+                      "",
+                      ".end",
+                      ""])
+
+
+def start_lines():
+    """The operating point at the found code: the largest distance of an output or node X from vcm."""
+    nodes = ("v(outp)", "v(outn)", "v(xdut.xp)", "v(xdut.xn)")
+    return ["op", f"let start_distance = vector({len(nodes)})",
+            *(f"let start_distance[{index}] = abs({node} - v(vcm))" for index, node in enumerate(nodes)),
+            "let start_mv = 1000*vecmax(start_distance)", "print start_mv"]
+
+
+def first_lines(sizes):
+    """The first operating point, whose solution every later reset starts from, and the run's code_in."""
+    return ["op", *capture_lines(sizes), "let code_in_now = v(codein)", "setplot const",
+            "let code_in_run = op1.code_in_now"]
+
+
+def ac_deck(spec, sizes, reset_code):
     """The ac bench: untrimmed cutoff, code search, trimmed figures and the held code.
 
     reset_code is the code that the trim register holds before a search.
     """
-    if not (isinstance(reset_code, int) and 0 <= reset_code <= LAST_CODE):
-        raise TrimError(f"reset code {reset_code!r} is not a code from 0 to {LAST_CODE}")
-    target = spec.filter.cutoff
-    load = sum(spec.filter.load) / 2
-    lines = [f"* ac.sp   trim search, cutoff, Q and gain of the filter",
-             RULE,
-             "* Generated by akitune.trim (akitune plan); do not edit. The cutoff at the reset",
-             f"* code ({reset_code}, the planner's reset code) comes first, then the search and",
-             "* the trimmed figures. With held=1 the found code is then held at -40 and 125 C",
-             "* in the same run. With code_in set (0 to 15) the search is skipped and that code",
-             "* is measured. The trial measure search_hz belongs to the search alone.",
-             "",
-             ".include ../netlist/gmc_lpf.spice",
-             *(f".include ../netlist/{cell}.spice" for cell in DECK_CELLS[:-1]),
-             "",
-             STIMULUS.format(cload=f"{1e12 * load:g}p"),
-             ".control",
-             "* cutoff at the reset code",
+    _checked(reset_code)
+    start = ["* cutoff at the reset code",
              "op",
+             *capture_lines(sizes),
              "let held_now = v(held)",
              "let code_in_now = v(codein)",
              "setplot const",
@@ -247,58 +423,134 @@ def ac_deck(spec, reset_code):
              "meas ac reset_base find hdb at=10k",
              "let hrel = hdb - reset_base",
              "meas ac reset_hz when hrel=-3.0103",
-             f"let untrimmed_error_pct = 100*(reset_hz/{target:g} - 1)",
-             "print untrimmed_error_pct",
-             "",
-             "* code search, or the code that code_in gives",
-             "if code_in_run < 0",
-             *(f"  {line}" for line in search_lines(target)),
-             "else",
-             "  setplot const",
-             "  let code = code_in_run",
-             "  let runs = 0",
-             "  let failed = 0",
-             "end",
-             "",
-             "* trimmed figures, none after a failed search",
-             "if failed > 0.5",
-             "  echo code search failed: a trial's cutoff was not measured",
-             "else",
-             *(f"  {line}" for line in code_lines("code")),
-             *(f"  {line}" for line in measure_lines()),
-             "  let trim_code = code",
-             "  let search_runs = runs",
-             "  print trim_code",
-             "  print search_runs",
-             "",
-             "* the 27 C code held at both temperature ends",
-             "  if held_run > 0.5",
-             "    option temp=-40",
-             f"    {SEARCH_SWEEP}",
-             *(f"    {line}" for line in response_lines()),
-             "    meas ac cold_base find hdb at=10k",
-             "    let hrel = hdb - cold_base",
-             "    meas ac held_cold_hz when hrel=-3.0103",
-             "    option temp=125",
-             f"    {SEARCH_SWEEP}",
-             *(f"    {line}" for line in response_lines()),
-             "    meas ac hot_base find hdb at=10k",
-             "    let hrel = hdb - hot_base",
-             "    meas ac held_hot_hz when hrel=-3.0103",
-             "  end",
-             "end",
-             ".endc",
-             "",
-             ".end",
-             ""]
-    return "\n".join(lines)
+             f"let untrimmed_error_pct = 100*(reset_hz/{spec.filter.cutoff:g} - 1)",
+             "print untrimmed_error_pct"]
+    trimmed = [*measure_lines(),
+               "",
+               "* the 27 C code held at both temperature ends",
+               "if held_run > 0.5",
+               "  option temp=-40",
+               f"  {SEARCH_SWEEP}",
+               *_indented(response_lines()),
+               "  meas ac cold_base find hdb at=10k",
+               "  let hrel = hdb - cold_base",
+               "  meas ac held_cold_hz when hrel=-3.0103",
+               "  option temp=125",
+               f"  {SEARCH_SWEEP}",
+               *_indented(response_lines()),
+               "  meas ac hot_base find hdb at=10k",
+               "  let hrel = hdb - hot_base",
+               "  meas ac held_hot_hz when hrel=-3.0103",
+               "end"]
+    about = ["* Generated by akitune.trim (akitune plan); do not edit. The cutoff at the reset",
+             f"* code ({reset_code}, the planner's reset code) comes first, then the search and",
+             "* the trimmed figures. With held=1 the found code is then held at -40 and 125 C",
+             "* in the same run. With code_in set (0 to 15) the search is skipped and that code",
+             "* is measured. The trial measure search_hz belongs to the search alone."]
+    return _deck("* ac.sp   trim search, cutoff, Q and gain of the filter", about, spec, sizes, start, trimmed)
 
 
-def fixed_deck(spec, load):
+# The THD run starts from the operating point: the filter's envelope settles
+# in 2Q/w0, about 0.23 us, so the last of three periods is read.
+TONE_HZ       = 100e3
+TONE_VPP      = 0.2
+TONE_PERIODS  = 3
+TRAN_STEP     = 20e-9
+NOISE_SWEEP   = "dec 20 1k 10meg"
+RIPPLE_HZ     = 100e3
+
+
+def tran_deck(spec, sizes):
+    """The tran bench: the search, then a differential tone read by akitune.thd."""
+    stop = TONE_PERIODS / TONE_HZ
+    trimmed = [f"tran {TRAN_STEP:g} {stop:g} 0 {TRAN_STEP:g}",
+               "let vd = v(outp) - v(outn)",
+               f"set nfreqs = {HARMONICS + 1}",
+               f"fourier {TONE_HZ:g} vd",
+               "linearize vd",
+               "wrdata tran.txt vd"]
+    about = ["* Generated by akitune.trim (akitune plan); do not edit. After the code search",
+             f"* the inputs carry {1000 * TONE_VPP:g} mVpp differential at {TONE_HZ / 1e3:g} kHz, from the operating",
+             f"* point, for {TONE_PERIODS} periods. akitune.thd reads the last period from tran.txt;",
+             "* ngspice's fourier table in the log is its second reading."]
+    return _deck("* tran.sp   distortion of the trimmed filter", about, spec, sizes, first_lines(sizes), trimmed)
+
+
+def noise_deck(spec, sizes):
+    """The noise bench: the search, then the differential output noise."""
+    trimmed = [f"noise v(outp,outn) vinp {NOISE_SWEEP}",
+               "let vn_out_uvrms = 1e6*onoise_total",
+               "print vn_out_uvrms"]
+    about = ["* Generated by akitune.trim (akitune plan); do not edit. After the code search",
+             "* the differential output noise, flicker noise included, is integrated from",
+             "* 1 kHz to 10 MHz."]
+    return _deck("* noise.sp   output noise of the trimmed filter", about, spec, sizes, first_lines(sizes), trimmed)
+
+
+def psrr_deck(spec, sizes):
+    """The psrr bench: the search, then a supply ripple to the outputs."""
+    trimmed = ["alterparam ain = 0",
+               "alterparam asup = 1",
+               "reset",
+               f"ac lin 1 {RIPPLE_HZ:g} {RIPPLE_HZ:g}",
+               "let psrr_db = -db(v(outp) - v(outn))",
+               "let psrr_cm_db = -db((v(outp) + v(outn))/2)",
+               "print psrr_db",
+               "print psrr_cm_db"]
+    about = ["* Generated by akitune.trim (akitune plan); do not edit. After the code search",
+             f"* the inputs rest and the supply carries a ripple at {RIPPLE_HZ / 1e3:g} kHz. psrr_db is its",
+             "* gain to the differential output, inverted, and psrr_cm_db to the outputs'",
+             "* common mode, which the ADC sees."]
+    return _deck("* psrr.sp   supply rejection of the trimmed filter", about, spec, sizes, first_lines(sizes), trimmed)
+
+
+def op_deck(spec, sizes, reset_code):
+    """The op bench: supply current and the devices' table at the reset code."""
+    _checked(reset_code)
+    load = sum(spec.filter.load) / 2
+    return "\n".join(["* op.sp   supply current and headroom of the whole filter",
+                      RULE,
+                      "* Generated by akitune.trim (akitune plan); do not edit. The inputs sit at vin_cm",
+                      "* when it is set and at the block's own vcm otherwise, at the reset code",
+                      f"* ({reset_code}). The post script reads the least VDS - VDSAT of every conducting",
+                      "* device but the bias cell's start-up and the trim bits' inverters, which work",
+                      "* in triode by design. The trim switches carry no DC current.",
+                      "",
+                      ".include ../netlist/gmc_lpf.spice",
+                      *(f".include ../netlist/{cell}.spice" for cell in DECK_CELLS[:-1]),
+                      "",
+                      stimulus(load, sizes),
+                      ".control",
+                      "op",
+                      *capture_lines(sizes),
+                      f"let code = {reset_code}",
+                      *code_lines("code"),
+                      "op",
+                      "let idd_ua = -1e6*i(vdd)",
+                      "print idd_ua",
+                      "show m : id vds vdsat",
+                      ".endc",
+                      "",
+                      ".end",
+                      ""])
+
+
+def decks(spec, sizes):
+    """Every generated bench by its path under the project's root, at the plan's reset code."""
+    reset_code = sizes["trim_plan"]["reset"]
+    return {Path("benches") / "ac.sp": ac_deck(spec, sizes, reset_code),
+            Path("benches") / "tran.sp": tran_deck(spec, sizes),
+            Path("benches") / "noise.sp": noise_deck(spec, sizes),
+            Path("benches") / "psrr.sp": psrr_deck(spec, sizes),
+            Path("benches") / "op.sp": op_deck(spec, sizes, reset_code)}
+
+
+def fixed_deck(spec, load, sizes):
     """Planner run: the filter at codes 0 and 15 with the array as sized."""
     lines = ["* planner run at codes 0 and 15",
-             STIMULUS.format(cload=f"{1e12 * load:g}p"),
+             stimulus(load, sizes),
              ".control",
+             "op", *capture_lines(sizes),
              "let code = 0", *code_lines("code"), *measure_lines("first_"),
              f"let code = {LAST_CODE}", *code_lines("code"), *measure_lines("last_"),
              ".endc"]
@@ -409,10 +661,10 @@ def pair_wiring(text, pairs):
 
 
 
-def run_fixed(root, spec, corner, load, folder, netlists, seed=None, scale=1.0, flat=False):
+def run_fixed(root, spec, corner, load, folder, netlists, seed=None, scale=1.0, flat=False, sizes=None):
     """Cutoff and Q at codes 0 and 15 of the filter as sized, or of its flat extraction."""
     want = [f"{end}_{name}" for end in ("first", "last") for name in ("cutoff_hz", "q", "gain_db")]
-    deck = fixed_deck(spec, load)
+    deck = fixed_deck(spec, load, sizes or netlist.load(Path(root) / SIZES))
     values = spice.run(deck_body(root, bench.flat_probes(deck) if flat else deck, netlists), folder, corner, want=want,
                        seed=seed, res_scale=scale).values
     return {key: values[key] for key in want}
@@ -543,7 +795,8 @@ def _runs(root, spec, sizes, build, jobs, mc=True, card=True):
     def one(task):
         corner, load, seed, scale, kind = task
         name = f"{kind}_{corner.name}_{1e15 * load:.0f}f" + (f"_{seed}" if seed else "")
-        return task, run_fixed(root, spec, corner, 2 * load, Path(build) / "runs" / name, folder, seed, scale)
+        return task, run_fixed(root, spec, corner, 2 * load, Path(build) / "runs" / name, folder, seed, scale,
+                               sizes=sizes)
 
     return spice.run_all(one, tasks, jobs), len(tasks)
 
@@ -578,7 +831,7 @@ def wiring(root, spec, sizes, extracted, build, jobs=None):
     def one(task):
         corner, view = task
         return task, run_fixed(root, spec, corner, 2 * middle, build / "runs" / f"{view}_{corner.name}", views[view],
-                               flat=view == "extracted")
+                               flat=view == "extracted", sizes=sizes)
 
     found = dict(spice.run_all(one, tasks, jobs))
     offsets = {}
@@ -732,7 +985,7 @@ def plan(root, spec, sizes, build, jobs=None, wired=None):
             return task, switch_resistance(root, spec, sizes, corner, folder)
         if kind in ("sized", "shorted"):
             netlists = sized_folder if kind == "sized" else short_folder
-            return task, run_fixed(root, spec, corner, 2 * middle_load, folder, netlists)
+            return task, run_fixed(root, spec, corner, 2 * middle_load, folder, netlists, sizes=sizes)
         node, code = kind
         return task, cmfb_margin(root, corner, sized_folder, node, code, 2 * middle_load, folder)
 

@@ -55,13 +55,23 @@ cip      sensep test  1
 cin      sensen test  1
 vtest    test  0     dc 0 ac 1
 
-* Starting point, inside the amplifier too, and 1 TOhm from every node to
-* ground. Without them ngspice's gmin stepping can settle where the
-* degeneration resistors, whose card raises R with the voltage across them,
-* hold hundreds of volts. The shunts draw picoamperes.
+* Starting point on every net but the trim units' inner plates, which float
+* behind an open gate, and 1 TOhm from every node to ground. Without them
+* ngspice's gmin stepping can settle where the degeneration resistors, whose
+* card lowers R at large voltages across them, hold hundreds of volts (tt,
+* -40 C, Gm_in's inputs at 1.25 V, on the extraction). The shunts draw
+* picoamperes.
 .nodeset v(outp)={0.615*vdd} v(outn)={0.615*vdd} v(vcmfb)={vdd-1.12} v(vbn)=0.62 v(vbp)={vdd-1.35}
 .nodeset v(xcmfb.sa1)={0.615*vdd-0.7} v(xcmfb.sa2)={0.615*vdd-0.7} v(xcmfb.da)={vdd-1.12}
 .nodeset v(xcmfb.sb1)={0.615*vdd-0.7} v(xcmfb.sb2)={0.615*vdd-0.7}
+.nodeset v(xcmfb.fa)={vdd-0.16} v(xcmfb.fb)={vdd-0.16}
+.nodeset v(xbias.pd)={vdd-1.2} v(xbias.rs)={0.05} v(xbias.su)={0.01} v(xbias.pu)={vdd-0.2} v(xbias.xr_1)={0.025}
+.nodeset v(xcell1.s1)={ternary_fcn(vin_cm > 0, vin_cm, 0.615*vdd)-0.72} v(xcell1.s2)={ternary_fcn(vin_cm > 0, vin_cm, 0.615*vdd)-0.72}
+.nodeset v(xcell1.xr_1)={ternary_fcn(vin_cm > 0, vin_cm, 0.615*vdd)-0.72} v(xcell1.d1)={vdd-0.16} v(xcell1.d2)={vdd-0.16}
+.nodeset v(xcell2.s1)={0.615*vdd-0.72} v(xcell2.s2)={0.615*vdd-0.72} v(xcell2.xr_1)={0.615*vdd-0.72} v(xcell2.d1)={vdd-0.16} v(xcell2.d2)={vdd-0.16}
+.nodeset v(sensep)={0.615*vdd} v(sensen)={0.615*vdd} v(fbp)={0.615*vdd} v(fbn)={0.615*vdd}
+.nodeset v(xvcm.xrt_1)={12/13*vdd} v(xvcm.xrt_2)={11/13*vdd} v(xvcm.xrt_3)={10/13*vdd} v(xvcm.xrt_4)={9/13*vdd}
+.nodeset v(xvcm.xrb_1)={7/13*vdd} v(xvcm.xrb_2)={6/13*vdd} v(xvcm.xrb_3)={5/13*vdd} v(xvcm.xrb_4)={4/13*vdd} v(xvcm.xrb_5)={3/13*vdd} v(xvcm.xrb_6)={2/13*vdd} v(xvcm.xrb_7)={1/13*vdd}
 .options rshunt=1e12
 
 * differential test current, off for the loop run

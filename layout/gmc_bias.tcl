@@ -203,7 +203,9 @@ foreach {type y} $strips {
 }
 
 # Internal nets named for the testbenches (.ic on pd)
-net_labels {pd su pu} 0.9
+set inner_nets [list pd su pu rs]
+for {set index 1} {$index < $segments} {incr index} { lappend inner_nets xr_$index }
+net_labels $inner_nets 0.9
 port_labels [dict get $sizes ports] 0.9
 finish $cell $root
 quit -noprompt

@@ -111,10 +111,17 @@ set n_ring_right [expr {$pmos_track_right + 0.9}]
 set p_ring_right [expr {max($nmos_track_right + 0.9, $n_ring_right + 3.0)}]
 set bar_ring_left [expr {$p_ring_right - 0.6}]
 
+# A bridge leaves its strap on a metal1 stub at the height of its resistor
+# track, so short bars are raised until every resistor track is above the
+# NMOS tracks, which run past the straps.
 set bars {{vss vss} {sa1 sa2} {sb1 sb2} {vss vss}}
 set top_nets [concat vss [lreverse $resistor_straps]]
 set track_count [llength $::tracks]
-set resistors [resistor_row [expr {$bar_ring_left + 1.2}] 1.6 [dict get $degen l] $bars $top_nets vss 0.6 \
+set bar_bottom 1.6
+set lowest [expr {[dict get $pair_b top] - $::track_h + $::track_pitch}]
+set rise [expr {$lowest - [resistor_tracks_base $bar_bottom [dict get $degen l]]}]
+if {$rise > 0} { set bar_bottom [expr {$bar_bottom + $rise}] }
+set resistors [resistor_row [expr {$bar_ring_left + 1.2}] $bar_bottom [dict get $degen l] $bars $top_nets vss 0.6 \
     [dict get $degen w]]
 set resistor_tracks [lrange $::tracks $track_count end]
 set resistor_right [dict get $resistors right]
@@ -144,6 +151,6 @@ foreach {type y} $strips {
 tap_strip n 0 $n_ring_right $n_strip
 
 port_labels [dict get $sizes ports] 0.9
-net_labels {sa1 sa2 sb1 sb2 da} 0.9
+net_labels {sa1 sa2 sb1 sb2 da fa fb} 0.9
 finish $cell $root
 quit -noprompt

@@ -12,8 +12,8 @@ set cell gmc_lpf
 # Magic's getcell may follow a name: 270 turns the reference a quarter
 # counterclockwise, so its short side stands in the row.
 set rows {
-    {xtrim}
-    {xcmx xcmy xbias xvcm:270}
+    {xtrim xvcm:270}
+    {xcmx xcmy xbias}
     {xgin xgfb xgf xgd}
 }
 
@@ -90,7 +90,7 @@ proc read_access {root child} {
     set path [file join $root build gds $child.access]
     if {![file readable $path]} { error "access file $path is missing" }
     set handle [open $path]
-    set found [dict create places {} cuts {} keeps {}]
+    set found [dict create places {} cuts {} keeps {} inner {}]
     set number 0
     foreach line [split [read $handle] \n] {
         incr number
@@ -102,9 +102,11 @@ proc read_access {root child} {
             dict lappend found cuts [lrange $words 2 3]
         } elseif {$fields eq {keep 6}} {
             dict lappend found keeps [lrange $words 1 5]
+        } elseif {$fields eq {inner 7} && [lindex $words 2] in {li m1}} {
+            dict lappend found inner [lrange $words 1 end]
         } elseif {$words ne ""} {
             close $handle
-            error "line $number of $path is not a place, cut or keep: $line"
+            error "line $number of $path is not a place, cut, keep or inner label: $line"
         }
     }
     close $handle
@@ -420,5 +422,18 @@ foreach entry $shields {
 
 port_labels $ports 0.0
 net_labels [lsort [lmap net [dict keys $extent] { if {$net in $ports} continue; set net }]] 0.0
+
+# Each cell's inner nets are labelled again in the top as INSTANCE_NET, the
+# name a flat extraction gives them, because only the top's labels survive
+# flattening and every net of the block needs a name for its nodeset.
+foreach name $placed {
+    lassign [dict get $instances $name] child map
+    foreach entry [dict get $drawn $child inner] {
+        lassign $entry net layer
+        lassign [turn_box [dict get $orients $name] [dict get $origins $name] [lrange $entry 2 5]] x1 y1 x2 y2
+        box values [um [expr {min($x1, $x2)}]] [um [expr {min($y1, $y2)}]] [um [expr {max($x1, $x2)}]] [um [expr {max($y1, $y2)}]]
+        label ${name}_$net c $layer
+    }
+}
 finish $cell $root
 quit -noprompt

@@ -99,5 +99,8 @@ foreach {type y} $strips {
 }
 
 port_labels [dict get $sizes ports] 0.9
+set inner_nets [list s1 s2 d1 d2]
+for {set index 1} {$index < $segments} {incr index} { lappend inner_nets xr_$index }
+net_labels $inner_nets 0.9
 finish $cell $root
 quit -noprompt

@@ -107,5 +107,6 @@ draw_tracks 0.9 $right {vss} 0.1
 ptap_ring 0 0 [expr {$right + 1.2}] [expr {[dict get $resistors top] + 0.9}] vss
 
 port_labels [dict get $sizes ports] 0.9
+net_labels [lsearch -all -inline -not [lrange $nodes 1 end-1] vcm] 0.9
 finish $cell $root
 quit -noprompt

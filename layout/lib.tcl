@@ -16,6 +16,7 @@ set ::bar_w       1.41   ;# resistor bar width unless a row gives its own
 set ::tracks       {}
 set ::tracks_drawn 0
 set ::labels       {}
+set ::inner_labels {}
 set ::access       {}
 set ::track_cuts   {}
 set ::keepouts     {}
@@ -133,16 +134,47 @@ proc abba {rail copies source_a drain_a drain_b source_b gate_a gate_b} {
 # A mirrored row places each device of the list once in order and once
 # flipped in reverse order, for each two copies, so every device has its
 # centroid at the middle of the row. A device is {source drain gate}.
+# An odd count of copies works for four devices only. Their last three
+# copies fill the middle of the row round a dummy, in an order that centres
+# all four, the right half flipped, and the pairs of copies stand either side.
+set ::odd_middle {0 2 1 3 1 3 - 0 2 2 3 0 1}   ;# A C B D B D dummy A C C D A B
+
 proc mirrored {rail copies devices} {
-    if {$copies < 2 || $copies % 2} { error "a mirrored row needs an even count of copies, not $copies" }
+    set odd [expr {$copies % 2}]
+    if {$copies < 2} { error "a mirrored row needs two copies or more, not $copies" }
+    if {$odd && [llength $devices] != 4} {
+        error "a mirrored row of an odd count of copies needs four devices, not [llength $devices]"
+    }
+    set flipped [lmap device [lreverse $devices] {
+        lassign $device source drain gate
+        list $drain $source $gate
+    }]
+
     set units [list [list $rail $rail $rail]]
-    for {set group 0} {$group < $copies / 2} {incr group} {
-        foreach device $devices {
-            lappend units $device
+    if {!$odd} {
+        for {set group 0} {$group < $copies / 2} {incr group} {
+            lappend units {*}$devices {*}$flipped
         }
-        foreach device [lreverse $devices] {
-            lassign $device source drain gate
-            lappend units [list $drain $source $gate]
+    } else {
+        set pairs [expr {($copies - 3) / 2}]
+        for {set group 0} {$group < $pairs} {incr group} {
+            lappend units {*}$devices
+        }
+        set half [expr {[llength $::odd_middle] / 2}]
+        set index 0
+        foreach slot $::odd_middle {
+            if {$slot eq "-"} {
+                lappend units [list $rail $rail $rail]
+            } elseif {$index < $half} {
+                lappend units [lindex $devices $slot]
+            } else {
+                lassign [lindex $devices $slot] source drain gate
+                lappend units [list $drain $source $gate]
+            }
+            incr index
+        }
+        for {set group 0} {$group < $pairs} {incr group} {
+            lappend units {*}$flipped
         }
     }
     lappend units [list $rail $rail $rail]
@@ -199,7 +231,7 @@ proc resistor_row {x0 bottom length bars top_nets rail ring_top {width ""}} {
     set drawn [expr {$length - 0.16}]
     set y0 [expr {$bottom + $::head_h}]
     set y1 [expr {$y0 + $drawn}]
-    set tops [channel $top_nets [expr {$y1 + $::head_h + 0.6}] 1]
+    set tops [channel $top_nets [resistor_tracks_base $bottom $length] 1]
 
     set x $x0
     set heads {}
@@ -228,9 +260,17 @@ proc resistor_row {x0 bottom length bars top_nets rail ring_top {width ""}} {
             tap_to_track $riser $bottom [dict get $tops $net]
         }
         rect li [lindex $starts 0] $bottom $end [expr {$bottom + 0.4}]
+        if {[lsearch -index 0 $::labels $net] < 0} {
+            lappend ::labels [list $net li [lindex $starts 0] $bottom $end [expr {$bottom + 0.4}]]
+        }
     }
     set top [expr {$y1 + $::head_h + 0.6 + $::track_pitch * ([llength $top_nets] - 1) + $::track_h}]
     return [dict create bottom $bottom top $top right [expr {$x - $::bar_gap}]]
+}
+
+# Lowest top track of a resistor row on the bottom, for bars of the length
+proc resistor_tracks_base {bottom length} {
+    return [expr {$bottom + $::head_h + ($length - 0.16) + $::head_h + 0.6}]
 }
 
 # ----------------------------------------------------------------------------
@@ -311,6 +351,7 @@ proc label_net {net left} {
     lassign $spot name layer a b c d
     box values [um $a] [um $b] [um $c] [um $d]
     label $name c $layer
+    return $spot
 }
 
 proc port_labels {ports left} {
@@ -325,7 +366,7 @@ proc port_labels {ports left} {
 # Inner nets keep their names through extraction
 proc net_labels {nets left} {
     foreach net $nets {
-        label_net $net $left
+        lappend ::inner_labels [label_net $net $left]
     }
 }
 
@@ -356,6 +397,9 @@ proc write_access {path cell} {
     }
     foreach entry $::keepouts {
         puts $handle [format "keep %s %.3f %.3f %.3f %.3f" {*}$entry]
+    }
+    foreach entry $::inner_labels {
+        puts $handle [format "inner %s %s %.3f %.3f %.3f %.3f" {*}$entry]
     }
     close $handle
 }

@@ -3,10 +3,10 @@
 * ============================================================================
 
 .subckt gmc_trim_array xp xn yp yn trim0 trim1 trim2 trim3 vdd vss
-xc1a xp xn sky130_fd_pr__cap_mim_m3_1 w=22.02 l=22.02 m=1
-xc1b xn xp sky130_fd_pr__cap_mim_m3_1 w=22.02 l=22.02 m=1
-xc2a yp yn sky130_fd_pr__cap_mim_m3_1 w=3.75 l=3.75 m=1
-xc2b yn yp sky130_fd_pr__cap_mim_m3_1 w=3.75 l=3.75 m=1
+xc1a xp xn sky130_fd_pr__cap_mim_m3_1 w=21.99 l=21.99 m=1
+xc1b xn xp sky130_fd_pr__cap_mim_m3_1 w=21.99 l=21.99 m=1
+xc2a yp yn sky130_fd_pr__cap_mim_m3_1 w=3.64 l=3.64 m=1
+xc2b yn yp sky130_fd_pr__cap_mim_m3_1 w=3.64 l=3.64 m=1
 xgxp xp vss sky130_fd_pr__cap_mim_m3_1 w=24.34 l=24.34 m=1
 xgxn xn vss sky130_fd_pr__cap_mim_m3_1 w=24.34 l=24.34 m=1
 xgyp yp vss sky130_fd_pr__cap_mim_m3_1 w=24.34 l=24.34 m=1

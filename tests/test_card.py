@@ -192,3 +192,61 @@ def test_held_without_header_fails(tmp_path):
     del env["SIGNOFF_HEADER"]
     with pytest.raises(spice.SpiceError, match="SIGNOFF_HEADER"):
         card.run_held(AC, env)
+
+
+# ----------------------------------------------------------------------------
+# Crossings and distortion
+# ----------------------------------------------------------------------------
+
+SS = spice.Corner("ss_m40", "ss", 1.8, -40.0, "high", "high")
+TONE = ROOT / "tests" / "cases" / "thd" / "cubic.sp"
+
+
+@pytest.mark.parametrize("passives", ["low", "high"])
+def test_crossing_swaps_the_four_passive_files(tmp_path, passives):
+    text = card.crossed_header(header(tmp_path, SS).read_text(), passives)
+    named = [line for line in text.splitlines() if "parameters_res_" in line or "parameters_cap_" in line
+             or "/rescap/res_" in line]
+    assert len(named) == 4
+    assert all(f"_{passives}" in line and f"_{'high' if passives == 'low' else 'low'}" not in line
+               for line in named)
+    assert text.count(".include") == header(tmp_path, SS).read_text().count(".include")
+
+
+def test_crossing_needs_every_passive_file(tmp_path):
+    lines = [line for line in header(tmp_path, SS).read_text().splitlines() if "parameters_cap_" not in line]
+    with pytest.raises(spice.SpiceError, match="3 passive corner files"):
+        card.crossed_header("\n".join(lines), "low")
+
+
+@pytest.mark.parametrize("passives", ["typical", "", "nokit"])
+def test_crossing_to_an_unknown_corner_fails(tmp_path, passives):
+    with pytest.raises(spice.SpiceError, match="neither low nor high"):
+        card.crossed_header(header(tmp_path, SS).read_text(), passives)
+
+
+def test_crossing_run_equals_a_second_simulation(tmp_path):
+    environ = {**environment(tmp_path / "cross"), "SIGNOFF_HEADER": str(header(tmp_path / "cross", SS))}
+    del environ["SIGNOFF_RES_SCALE"]
+    printed = card.run(DECK, environ, passives="low")
+    crossed = card.value_of(printed, "core_ua")
+    crossing = spice.Corner("ss_m40_low", "ss", 1.8, -40.0, "low", "low")
+    second = spice.run(bench.deck_body(DECK, [ROOT / "netlist" / "gmc_bias.spice"]), tmp_path / "second",
+                       crossing, want=("core_ua",)).values["core_ua"]
+    plain = spice.run(bench.deck_body(DECK, [ROOT / "netlist" / "gmc_bias.spice"]), tmp_path / "plain",
+                      SS, want=("core_ua",)).values["core_ua"]
+    assert crossed == pytest.approx(second, rel=1e-4)
+    # low resistance raises the constant-gm current
+    assert crossed > 1.2 * plain
+
+
+def test_card_reads_the_tone_it_ran(tmp_path):
+    environ = {**environment(tmp_path / "tone"), "SIGNOFF_NETLIST": str(ROOT / "netlist" / "gmc_vcm.spice")}
+    printed = card.run(TONE, environ, thd=True)
+    assert card.value_of(printed, "thd_pct") == pytest.approx(card.value_of(printed, "thd_fourier_pct"), rel=0.01)
+    assert card.value_of(printed, "thd_pct") > 0.1
+
+
+def test_card_without_its_tone_fails(tmp_path):
+    with pytest.raises(spice.SpiceError, match="thd: cannot read"):
+        card.run(DECK, environment(tmp_path / "silent"), thd=True)

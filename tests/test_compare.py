@@ -208,7 +208,7 @@ def test_one_corner_gives_every_quantity(tmp_path):
 
 
 def _copy(tmp_path):
-    for folder in ("benches", "netlist", "design", "tests/cases/compare", "signoff"):
+    for folder in ("benches", "netlist", "design", "specs", "tests/cases/compare", "signoff"):
         shutil.copytree(ROOT / folder, tmp_path / folder)
     return tmp_path
 

@@ -11,6 +11,7 @@ SIZES     = ROOT / "design" / "gmc_lpf" / "sizes.json"
 DATASHEET = ROOT / "design" / "gmc_lpf" / "datasheet.md"
 TRIM      = ROOT / "design" / "gmc_lpf" / "trim.md"
 AC        = ROOT / "benches" / "ac.sp"
+POWERUP   = ROOT / "benches" / "powerup.sp"
 PENDING   = ROOT / "signoff" / "pending"
 
 
@@ -25,6 +26,7 @@ def test_every_document_names_the_planned_reset_code():
     assert stated(DATASHEET, r"reset to code (\d+)") == planned
     assert stated(TRIM, r"resets to code (\d+)") == planned
     assert stated(AC, r"reset \*? ?code \((\d+), the planner's reset code\)") == planned
+    assert stated(POWERUP, r"\.param ramp=0 code=(\d+)") == planned
     untrimmed = [line for line in PENDING.read_text().splitlines() if line.startswith("akitune:spec:untrimmed_spread")]
     if untrimmed:
         assert stated_line(untrimmed[0], r"at the reset code (\d+)") == planned

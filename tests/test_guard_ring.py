@@ -483,7 +483,7 @@ def test_drawn_cells_placed_in_top_pass_and_fail(drawn_gds, tmp_path):
     path = tmp_path / "top.gds"
     layout.write(str(path))
     assert run_cli(path, TOP) == (
-        0, ["guard rings closed around 67 NMOS gates, 49 PMOS gates "
+        0, ["guard rings closed around 72 NMOS gates, 57 PMOS gates "
             "and 27 resistor bodies"])
 
     # cut the n-tap ring of the bias cell below its PMOS rows

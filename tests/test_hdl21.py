@@ -253,9 +253,9 @@ def test_mim_multiplier(written, tmp_path, label):
 
 
 def starting_point():
-    """The .nodeset and rshunt lines of the AC bench."""
+    """The start parameters, .nodeset and rshunt lines of the AC bench."""
     lines = [line.strip() for line in AC_BENCH.read_text().splitlines()
-             if re.match(r"\s*\.(nodeset|options\s+rshunt)\b", line, re.I)]
+             if re.match(r"\s*\.(nodeset|options\s+rshunt|param\s+start_)", line, re.I)]
     assert any(line.lower().startswith(".nodeset") for line in lines), f"{AC_BENCH.name} has no .nodeset"
     assert any("rshunt" in line.lower() for line in lines), f"{AC_BENCH.name} sets no rshunt"
     return lines
@@ -264,6 +264,7 @@ def starting_point():
 def filter_body(paths):
     cells = [path.read_text() for path in paths]
     circuit = [
+        ".param vin_cm=0",
         "vdd   vdd  0    {vdd}",
         *(f"vt{bit}   t{bit}   0    0" for bit in range(netlist.BITS)),
         "vinp  inp  vcm  dc 0 ac 0.5",

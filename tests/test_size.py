@@ -149,13 +149,19 @@ def test_cmfb_degeneration_meets_the_margin_by_hand():
     assert SPEC.margins.phase + size.PHASE_EXTRA - 0.5 <= hand["phase_deg"] <= SPEC.margins.phase + size.PHASE_EXTRA + 2
 
 
-def test_supply_current_by_hand():
+def test_supply_current_by_hand(monkeypatch):
     branch, core, divider = 5.4e-6, 2.7e-6, 3e-6
     unit = core / size.CORE_UNITS
     amplifiers = 2 * 4 * size.CMFB_TAIL_UNITS * unit
     assert size.supply_current(branch, core, divider, 0.5e-6) == pytest.approx(
         8 * branch + amplifiers + 2 * core + size.CASCODE_SINK * unit + 0.5e-6 + divider)
-    assert amplifiers == pytest.approx(4 * branch)
+    assert amplifiers == pytest.approx(2 * 4 * size.CMFB_TAIL_UNITS * branch / size.TAIL_UNITS)
+    assert amplifiers == pytest.approx(2 * sized()[1]["gmc_cmfb"]["current_a"])
+
+    # one more unit in each CMFB tail adds eight units to the block
+    drawn = size.supply_current(branch, core, divider, 0.5e-6)
+    monkeypatch.setattr(size, "CMFB_TAIL_UNITS", size.CMFB_TAIL_UNITS + 1)
+    assert size.supply_current(branch, core, divider, 0.5e-6) - drawn == pytest.approx(8 * unit)
 
 
 def test_gm_out_of_reach_fails():

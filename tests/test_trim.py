@@ -208,7 +208,7 @@ def test_filter_search_equals_the_sweep(tmp_path, corner):
 @pytest.mark.parametrize("code", [-1, 16, 6.0, None])
 def test_a_reset_code_out_of_range_fails(code):
     with pytest.raises(trim.TrimError, match="reset code"):
-        trim.ac_deck(None, code)
+        trim.ac_deck(None, None, code)
 
 
 def test_predicted_codes_stand_in_sizes():
@@ -460,3 +460,110 @@ def test_q_shift_by_hand_against_a_second_simulation(tmp_path):
     print(f"ss_m40: r_on {r_on / 1e3:.1f} kOhm, Q shift by hand {100 * hand:+.2f} %, simulated {100 * simulated:+.2f} %")
     assert hand < -0.003
     assert simulated == pytest.approx(hand, rel=0.3)
+
+
+# ----------------------------------------------------------------------------
+# Benches after trim
+# ----------------------------------------------------------------------------
+
+BENCHES = ("ac", "tran", "noise", "psrr")
+
+
+def _spec():
+    from akitune import spec as specification
+    return specification.load(ROOT / "specs" / "gmc_lpf.toml", ROOT)
+
+
+@pytest.mark.parametrize("name", BENCHES + ("op",))
+def test_every_bench_is_the_generated_deck(name):
+    decks = trim.decks(_spec(), netlist.load(SIZES))
+    assert (ROOT / "benches" / f"{name}.sp").read_text() == decks[Path("benches") / f"{name}.sp"]
+
+
+@pytest.mark.parametrize("name", BENCHES)
+def test_every_bench_searches_before_its_figures(name):
+    text = trim.decks(_spec(), netlist.load(SIZES))[Path("benches") / f"{name}.sp"]
+    control = text[text.index(".control"):]
+    search, failed = control.index("while bit >= 1"), control.index("if failed > 0.5")
+    figures = {"ac": "meas ac cutoff_hz", "tran": "wrdata tran.txt", "noise": "print vn_out_uvrms",
+               "psrr": "print psrr_db"}[name]
+    # figures follow the search and sit in the branch of a search that did not fail
+    assert search < failed < control.index("\nelse\n", failed) < control.index(figures)
+    assert control.index("print start_mv") < control.index(figures)
+    # the trial measure is the only one a search may lose
+    assert "meas ac search_hz" in control
+
+
+def test_every_bench_starts_from_the_same_nodesets():
+    decks = trim.decks(_spec(), netlist.load(SIZES))
+    starts = {repr([line for line in text.splitlines() if line.startswith(".nodeset")]) for text in decks.values()}
+    assert len(starts) == 1
+    op = [line for line in (ROOT / "benches" / "op.sp").read_text().splitlines() if line.startswith(".nodeset")]
+    assert repr(op) in starts
+
+
+def test_every_inner_net_of_the_schematic_has_a_start():
+    sizes = netlist.load(SIZES)
+    started = trim.start_values(sizes)
+    for instance, kind, nets in netlist.TOPOLOGY["gmc_lpf"]:
+        cell = kind.split(":", 1)[1]
+        _, inner = trim.extracted_nets((ROOT / "netlist" / f"{cell}.spice").read_text())
+        missing = {net for net in inner if f"xdut.{instance}.{net}" not in started}
+        # the bit inverters' outputs are driven, the units' plates float behind an open gate
+        missing -= {f"trimb{bit}" for bit in range(trim.BITS)}
+        missing -= {f"u{node}{bit}{side}" for bit in range(trim.BITS) for node in "xy" for side in "pn"}
+        assert not missing, f"{instance}: {sorted(missing)}"
+
+
+EXTRACTION = """* gmc_lpf, extracted by Magic
+.subckt gmc_lpf inp inn outp outn vcm trim0 trim1 trim2 trim3 vdd vss
+X0 xgin_d1 vcmfbx vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=2
+X1 xgin_s1 xgin_xr_1 vss sky130_fd_pr__res_xhigh_po_1p41 l=10.09
+X2 xp xtrim_trimb0 xtrim_ux0n vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15
+C0 xvcm_xrt_1 vss 1e-15
+.ends
+"""
+
+
+def test_a_fully_started_extraction_leaves_nothing():
+    assert trim.unstarted(EXTRACTION, netlist.load(SIZES)) == []
+
+
+@pytest.mark.parametrize("net", ["net_101_188_95", "xgin_d3"])
+def test_an_unnamed_or_unknown_net_has_no_start(net):
+    text = EXTRACTION.replace("X0 xgin_d1", f"X0 {net}")
+    assert trim.unstarted(text, netlist.load(SIZES)) == [net]
+
+
+@pytest.mark.parametrize("text, match", [("* nothing\n", "no subcircuit"),
+                                         (EXTRACTION + EXTRACTION, "more than one")])
+def test_a_garbled_extraction_fails_the_start_check(text, match):
+    with pytest.raises(trim.TrimError, match=match):
+        trim.unstarted(text, netlist.load(SIZES))
+
+
+def _schematic_run(name, folder, want):
+    body = trim.deck_body(ROOT, (ROOT / "benches" / f"{name}.sp").read_text())
+    return spice.run(body, folder, TT_27, params={"code_in": 8}, want=want)
+
+
+def test_tran_reads_the_tone_through_the_passband(tmp_path):
+    from akitune import thd
+    result = _schematic_run("tran", tmp_path, ("trim_code", "start_mv"))
+    found = dict(thd.readings(tmp_path / "tran.txt", result.log, frequency=trim.TONE_HZ, count=trim.HARMONICS))
+    # 200 mVpp differential, the passband gain a few hundredths of a dB under 1
+    assert found["fundamental_mv"] == pytest.approx(1000 * trim.TONE_VPP / 2, rel=0.02)
+    assert found["thd_pct"] == pytest.approx(found["thd_fourier_pct"], rel=0.02)
+    assert 0.01 < found["thd_pct"] < 1.0
+    assert result.values["start_mv"] < 20
+
+
+def test_psrr_common_mode_follows_the_divider(tmp_path):
+    values = _schematic_run("psrr", tmp_path, ("psrr_db", "psrr_cm_db")).values
+    cells = netlist.load(SIZES)["gmc_vcm"]
+    below = cells["divider_bottom"]["segments"]
+    total = below + cells["divider_top"]["segments"]
+    # the outputs' common mode follows vcm, which is the divider's share of vdd
+    assert values["psrr_cm_db"] == pytest.approx(-20 * math.log10(below / total), abs=0.3)
+    # without mismatch the differential output sees no ripple
+    assert values["psrr_db"] > values["psrr_cm_db"] + 60

@@ -42,3 +42,19 @@ absolute = 1
 
 [trim_cutoff]
 relative = 0.02
+
+# The sizing report's noise counts the thermal noise alone; the bench adds
+# the flicker noise of every device from 1 kHz, so it reads higher.
+[noise]
+relative = 0.5
+
+# ngspice's fourier and the project's DFT read the same last period of one
+# waveform, the first on ngspice's own 200-point grid.
+[thd_fourier]
+relative = 0.02
+
+# The hand THD is the degenerated pair's third harmonic in moderate inversion,
+# times the biquad's cancellation at a tenth of the cutoff. The square law
+# alone gives half the simulated figure, which this bound does not let pass.
+[thd_hand]
+relative = 0.35

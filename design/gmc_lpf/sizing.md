@@ -16,8 +16,8 @@ and the degeneration of 29.91 kOhm gives n = 2.771 and Gm = 17.77 uS. The bias c
 tail units' density, where it carries more, so `akitune size` refines the resistor with 3 ngspice
 runs of `benches/bias.sp` at tt_27 to 20.78 kOhm, within 1 % of the target. The square law gives
 1.730 uA through that resistor, and the tables below keep that hand figure beside the simulated
-one. The CMFB degeneration of 119 kOhm puts the loop's unity gain at 3.60 MHz against a second
-pole at 9.88 MHz for a grounded 1.2 pF per side, 70.0 deg by hand. The divider gives vcm = 1.108 V
+one. The CMFB degeneration of 49 kOhm puts the loop's unity gain at 4.90 MHz against a second pole
+at 13.47 MHz for a grounded 1.2 pF per side, 70.0 deg by hand. The divider gives vcm = 1.108 V
 from 3.00 uA, with a source resistance of 142 kOhm.
 
 ## 2. Currents
@@ -27,46 +27,46 @@ simulated, both as the kit's models give them and with the card's resistance.
 
 | case | card scale | core hand (uA) | core sim (uA) | core card hand (uA) | core card sim (uA) | block hand (uA) | block sim (uA) | block card hand (uA) | block card sim (uA) |
 |------|------------|----------------|---------------|---------------------|--------------------|-----------------|----------------|----------------------|---------------------|
-| tt_27 | 1.000 | 1.73 | 2.71 | 1.73 | 2.71 | 50.3 | 76.2 | 50.3 | 76.2 |
-| tt_m40 | 1.178 | 1.23 | 2.17 | 0.89 | 1.80 | 36.9 | 61.1 | 27.6 | 50.9 |
-| tt_125 | 0.784 | 2.68 | 3.59 | 4.36 | 4.78 | 75.8 | 100.9 | 121.2 | 133.5 |
-| ss_m40 | 1.188 | 0.95 | 1.85 | 0.67 | 1.52 | 29.2 | 52.0 | 21.7 | 43.0 |
-| ss_27 | 1.000 | 1.33 | 2.31 | 1.33 | 2.31 | 39.5 | 65.0 | 39.5 | 65.0 |
-| ss_125 | 0.769 | 2.06 | 3.06 | 3.49 | 4.14 | 59.2 | 86.0 | 97.7 | 115.7 |
-| ff_m40 | 1.168 | 1.68 | 2.62 | 1.23 | 2.19 | 48.8 | 73.8 | 36.7 | 61.9 |
-| ff_27 | 1.000 | 2.35 | 3.27 | 2.35 | 3.27 | 67.0 | 92.0 | 67.0 | 92.0 |
-| ff_125 | 0.799 | 3.64 | 4.34 | 5.70 | 5.68 | 101.8 | 121.7 | 157.5 | 158.6 |
-| ss_m40_1p62v | 1.188 | 0.95 | 1.79 | 0.67 | 1.47 | 28.9 | 49.3 | 21.4 | 40.7 |
-| ff_125_1p62v | 0.799 | 3.64 | 4.26 | 5.70 | 5.58 | 101.5 | 118.1 | 157.2 | 154.0 |
+| tt_27 | 1.000 | 1.73 | 2.71 | 1.73 | 2.71 | 57.2 | 86.7 | 57.2 | 86.7 |
+| tt_m40 | 1.178 | 1.23 | 2.17 | 0.89 | 1.80 | 41.8 | 69.4 | 31.1 | 57.8 |
+| tt_125 | 0.784 | 2.68 | 3.59 | 4.36 | 4.78 | 86.6 | 114.9 | 138.6 | 152.1 |
+| ss_m40 | 1.188 | 0.95 | 1.85 | 0.67 | 1.52 | 33.0 | 59.0 | 24.4 | 48.8 |
+| ss_27 | 1.000 | 1.33 | 2.31 | 1.33 | 2.31 | 44.9 | 73.9 | 44.9 | 73.9 |
+| ss_125 | 0.769 | 2.06 | 3.06 | 3.49 | 4.14 | 67.5 | 97.9 | 111.7 | 131.9 |
+| ff_m40 | 1.168 | 1.68 | 2.62 | 1.23 | 2.19 | 55.5 | 83.9 | 41.6 | 70.4 |
+| ff_27 | 1.000 | 2.35 | 3.27 | 2.35 | 3.27 | 76.4 | 104.7 | 76.4 | 104.7 |
+| ff_125 | 0.799 | 3.64 | 4.34 | 5.70 | 5.68 | 116.3 | 138.7 | 180.3 | 180.8 |
+| ss_m40_1p62v | 1.188 | 0.95 | 1.79 | 0.67 | 1.47 | 32.7 | 56.1 | 24.1 | 46.3 |
+| ff_125_1p62v | 0.799 | 3.64 | 4.26 | 5.70 | 5.58 | 116.0 | 134.8 | 180.0 | 175.8 |
 
 The block current is the bias, the reference, four cells and two CMFB amplifiers. Its largest
-simulated value is 158.6 uA against the 200 uA row. Every cell's current at each case is listed in
+simulated value is 180.8 uA against the 200 uA row. Every cell's current at each case is listed in
 the table below, simulated.
 
 | case | resistor | transconductor (uA) | CMFB (uA) | bias (uA) | reference (uA) |
 |------|----------|---------------------|-----------|-----------|----------------|
-| tt_27 | simulated | 10.87 | 10.56 | 8.63 | 3.00 |
-| tt_27 | card | 10.87 | 10.56 | 8.63 | 3.00 |
-| tt_m40 | simulated | 8.59 | 8.34 | 7.02 | 3.00 |
-| tt_m40 | card | 7.15 | 6.93 | 5.93 | 2.55 |
-| tt_125 | simulated | 14.56 | 14.15 | 11.29 | 3.00 |
-| tt_125 | card | 19.31 | 18.79 | 14.83 | 3.83 |
-| ss_m40 | simulated | 7.30 | 7.08 | 6.01 | 2.61 |
-| ss_m40 | card | 6.03 | 5.83 | 5.05 | 2.20 |
-| ss_27 | simulated | 9.25 | 8.98 | 7.37 | 2.61 |
-| ss_27 | card | 9.25 | 8.98 | 7.37 | 2.61 |
-| ss_125 | simulated | 12.41 | 12.04 | 9.64 | 2.61 |
-| ss_125 | card | 16.73 | 16.27 | 12.86 | 3.39 |
-| ff_m40 | simulated | 10.40 | 10.12 | 8.43 | 3.53 |
-| ff_m40 | card | 8.71 | 8.46 | 7.16 | 3.03 |
-| ff_27 | simulated | 13.13 | 12.78 | 10.38 | 3.53 |
-| ff_27 | card | 13.13 | 12.78 | 10.38 | 3.53 |
-| ff_125 | simulated | 17.59 | 17.12 | 13.60 | 3.53 |
-| ff_125 | card | 22.96 | 22.38 | 17.61 | 4.42 |
-| ss_m40_1p62v | simulated | 6.91 | 6.85 | 5.59 | 2.35 |
-| ss_m40_1p62v | card | 5.70 | 5.64 | 4.66 | 1.98 |
-| ff_125_1p62v | simulated | 17.05 | 16.80 | 13.12 | 3.18 |
-| ff_125_1p62v | card | 22.27 | 21.96 | 17.02 | 3.98 |
+| tt_27 | simulated | 10.87 | 15.80 | 8.63 | 3.00 |
+| tt_27 | card | 10.87 | 15.80 | 8.63 | 3.00 |
+| tt_m40 | simulated | 8.59 | 12.49 | 7.02 | 3.00 |
+| tt_m40 | card | 7.15 | 10.37 | 5.93 | 2.55 |
+| tt_125 | simulated | 14.56 | 21.18 | 11.29 | 3.00 |
+| tt_125 | card | 19.31 | 28.11 | 14.83 | 3.83 |
+| ss_m40 | simulated | 7.30 | 10.59 | 6.01 | 2.61 |
+| ss_m40 | card | 6.03 | 8.73 | 5.05 | 2.20 |
+| ss_27 | simulated | 9.25 | 13.43 | 7.37 | 2.61 |
+| ss_27 | card | 9.25 | 13.43 | 7.37 | 2.61 |
+| ss_125 | simulated | 12.41 | 18.02 | 9.64 | 2.61 |
+| ss_125 | card | 16.73 | 24.34 | 12.86 | 3.39 |
+| ff_m40 | simulated | 10.40 | 15.15 | 8.43 | 3.53 |
+| ff_m40 | card | 8.71 | 12.66 | 7.16 | 3.03 |
+| ff_27 | simulated | 13.13 | 19.14 | 10.38 | 3.53 |
+| ff_27 | card | 13.13 | 19.14 | 10.38 | 3.53 |
+| ff_125 | simulated | 17.59 | 25.62 | 13.60 | 3.53 |
+| ff_125 | card | 22.96 | 33.48 | 17.61 | 4.42 |
+| ss_m40_1p62v | simulated | 6.91 | 10.25 | 5.59 | 2.35 |
+| ss_m40_1p62v | card | 5.70 | 8.45 | 4.66 | 1.98 |
+| ff_125_1p62v | simulated | 17.05 | 25.14 | 13.12 | 3.18 |
+| ff_125_1p62v | card | 22.27 | 32.86 | 17.02 | 3.98 |
 
 ## 3. Common-mode window
 
@@ -148,7 +148,7 @@ below for tt_27. The trim planner adds them to the node totals.
 |----------------------|----|
 | transconductor input (inp or inn) | 137.5 |
 | transconductor output (outp or outn) | 15.3 |
-| CMFB sense input | 31.8 |
+| CMFB sense input | 35.6 |
 
 ## 5. Noise
 

@@ -16,9 +16,9 @@ node totals keep their ratio at every code. A unit is two MIMs of opposite orien
 between one side and a plate node that a transmission gate joins to the other side, so a unit
 carries no common-mode current and its bottom plates load both sides alike. A differential
 step of C2 is 69.9 fF, two MIMs of 35.0 fF.
-The node parasitics of the sizing report's cells are P_X = 100.0 fF and
-P_Y = 168.7 fF differential, and the runs put node Y's fixed parasitic, off switches
-included, at 265.4 fF.
+The node parasitics of the sizing report's cells are P_X = 101.9 fF and
+P_Y = 170.6 fF differential, and the runs put node Y's fixed parasitic, off switches
+included, at 267.4 fF.
 
 The floating parts follow from the code-0 total that the end codes ask and from
 C1_fixed = 2 (C2_fixed + L_mid + P_Y) - P_X, with the middle of the ADC load. The first runs
@@ -27,8 +27,8 @@ part is raised to bring that to 0.7071. The sizes are listed in the table below.
 
 | part | drawn as | differential capacitance |
 |---|---|---|
-| C2 floating | two MIM 3.75 x 3.75 um | 60.8 fF |
-| C1 floating | two MIM 22.02 x 22.02 um | 1966.0 fF |
+| C2 floating | two MIM 3.64 x 3.64 um | 57.5 fF |
+| C1 floating | two MIM 21.99 x 21.99 um | 1960.7 fF |
 | grounded part | MIM 24.34 x 24.34 um on each side | 599.8 fF |
 | unit | two MIM 4.03 x 4.03 um of opposite orientation | 69.9 fF |
 | switch | nfet_01v8 and pfet_01v8 1/0.15 um for each MIM of a unit | |
@@ -45,10 +45,10 @@ the nine corners and for a continuous spread of the same width.
 
 | bits | corners, as simulated | continuous, as simulated | corners, card | continuous, card |
 |---|---|---|---|---|
-| 3 | 0.77 % | 4.59 % | 5.85 % | 7.99 % |
-| 4 | 0.77 % | 2.30 % | 2.24 % | 4.42 % |
+| 3 | 0.77 % | 4.59 % | 5.84 % | 8.00 % |
+| 4 | 0.77 % | 2.30 % | 2.23 % | 4.42 % |
 | 5 | 0.72 % | 1.17 % | 0.70 % | 2.27 % |
-| 6 | 0.33 % | 0.61 % | 0.37 % | 1.07 % |
+| 6 | 0.34 % | 0.61 % | 0.37 % | 1.07 % |
 
 The block keeps the specification's 4 bits. As simulated they hold the cutoff within
 0.77 % at the nine corners and
@@ -59,22 +59,22 @@ a continuous spread, so +-3 % after trim holds at 4 bits only as the kit's model
 ## 3. Codes
 
 The end codes are placed for the block as drawn, from the extraction of the whole top, at the nine
-corners and the mismatch samples together (worst residual 1.64 %). The code that
+corners and the mismatch samples together (worst residual 1.65 %). The code that
 the plan predicts at the middle load on the schematic, and the cutoff it gives by the fitted
 A and C0, are listed in the table below. The benches' search finds its own code, and
 `akitune compare` puts the two side by side.
 
 | corner | 2 pi A (uS) | predicted code | predicted cutoff (kHz) |
 |---|---|---|---|
-| tt_27 | 11.87 | 8 | 1014.3 |
-| tt_m40 | 11.81 | 8 | 1009.9 |
-| tt_125 | 11.89 | 8 | 1016.4 |
-| ss_m40 | 8.85 | 2 | 1009.9 |
-| ss_27 | 8.94 | 2 | 1016.6 |
-| ss_125 | 8.98 | 2 | 1020.8 |
-| ff_m40 | 16.19 | 15 | 1073.9 |
-| ff_27 | 16.21 | 15 | 1075.2 |
-| ff_125 | 16.20 | 15 | 1074.8 |
+| tt_27 | 11.87 | 8 | 1015.1 |
+| tt_m40 | 11.81 | 8 | 1010.8 |
+| tt_125 | 11.89 | 8 | 1017.3 |
+| ss_m40 | 8.85 | 2 | 1011.1 |
+| ss_27 | 8.94 | 2 | 1017.9 |
+| ss_125 | 8.98 | 2 | 1022.1 |
+| ff_m40 | 16.19 | 15 | 1074.5 |
+| ff_27 | 16.21 | 15 | 1075.8 |
+| ff_125 | 16.20 | 15 | 1075.4 |
 
 2 pi A is the filter's Gm over sqrt(2), because C1 is twice C2.
 
@@ -85,15 +85,15 @@ the node. The code and cutoff that the plan predicts for the block as drawn foll
 
 | corner | offset at code 0 (fF) | scale of the unit | predicted code | predicted cutoff (kHz) |
 |---|---|---|---|---|
-| tt_27 | 144.3 | 1.019 | 6 | 1007.4 |
-| tt_m40 | 143.7 | 1.020 | 6 | 1003.3 |
-| tt_125 | 144.7 | 1.019 | 6 | 1009.4 |
-| ss_m40 | 125.4 | 1.016 | 0 | 1020.5 |
-| ss_27 | 126.4 | 1.015 | 1 | 976.4 |
-| ss_125 | 127.1 | 1.015 | 1 | 980.1 |
-| ff_m40 | 164.8 | 1.025 | 15 | 994.9 |
-| ff_27 | 165.4 | 1.024 | 15 | 996.0 |
-| ff_125 | 165.8 | 1.024 | 15 | 995.6 |
+| tt_27 | 145.8 | 1.019 | 6 | 1007.5 |
+| tt_m40 | 145.2 | 1.020 | 6 | 1003.4 |
+| tt_125 | 146.2 | 1.019 | 6 | 1009.5 |
+| ss_m40 | 126.6 | 1.016 | 0 | 1020.8 |
+| ss_27 | 127.7 | 1.015 | 1 | 976.7 |
+| ss_125 | 128.3 | 1.015 | 1 | 980.3 |
+| ff_m40 | 166.5 | 1.025 | 15 | 994.8 |
+| ff_27 | 167.1 | 1.024 | 15 | 995.9 |
+| ff_125 | 167.5 | 1.024 | 15 | 995.5 |
 
 The trim step and the worst residual of this plan stand beside the previous plan's in the table
 below. The previous plan covered the cells both with and without their wiring, and its
@@ -103,16 +103,16 @@ figures come from its own report (residual) and from the review of its landing (
 | plan | trim step at tt_27 | worst residual at the nine corners |
 |---|---|---|
 | previous, grounded units (6945e82) | about 4.6 % | 1.97 % |
-| this one | 3.80 % | 2.36 % |
+| this one | 3.80 % | 2.33 % |
 
 The extracted capacitance of each side of the differential nets, to every other net, is
 listed in the table below.
 
 | pair | p side (fF) | n side (fF) | difference |
 |---|---|---|---|
-| xp, xn | 194.5 | 197.3 | -1.5 % |
-| outp, outn | 179.8 | 187.1 | -3.9 % |
-| inp, inn | 18.0 | 17.9 | +0.7 % |
+| xp, xn | 196.6 | 201.0 | -2.2 % |
+| outp, outn | 186.0 | 189.0 | -1.6 % |
+| inp, inn | 17.9 | 18.0 | -1.0 % |
 
 The trim register resets to code 8, the code that holds the untrimmed cutoff
 nearest 1 MHz over the nine corners by the fitted A and C0 (worst 27.7 %).
@@ -125,24 +125,24 @@ table below.
 
 | corner | load per side (pF) | Q at code 0 | Q at code 15 | cutoff at code 0 (kHz) | cutoff at code 15 (kHz) |
 |---|---|---|---|---|---|
-| tt_27 | 0.5 | 0.672 | 0.685 | 1445.3 | 802.4 |
-| tt_27 | 1 | 0.740 | 0.722 | 1454.1 | 804.0 |
-| tt_m40 | 0.5 | 0.674 | 0.685 | 1439.9 | 798.8 |
-| tt_m40 | 1 | 0.742 | 0.722 | 1448.2 | 800.4 |
-| tt_125 | 0.5 | 0.669 | 0.684 | 1448.1 | 804.1 |
-| tt_125 | 1 | 0.737 | 0.721 | 1457.5 | 805.8 |
-| ss_m40 | 0.5 | 0.657 | 0.674 | 1116.9 | 610.3 |
-| ss_m40 | 1 | 0.719 | 0.707 | 1128.2 | 612.3 |
-| ss_27 | 0.5 | 0.655 | 0.675 | 1123.6 | 615.3 |
-| ss_27 | 1 | 0.717 | 0.709 | 1135.6 | 617.2 |
-| ss_125 | 0.5 | 0.653 | 0.675 | 1128.0 | 617.9 |
-| ss_125 | 1 | 0.715 | 0.708 | 1140.5 | 619.9 |
-| ff_m40 | 0.5 | 0.694 | 0.696 | 1907.5 | 1073.8 |
-| ff_m40 | 1 | 0.768 | 0.738 | 1906.9 | 1074.0 |
-| ff_27 | 0.5 | 0.691 | 0.696 | 1909.1 | 1075.0 |
-| ff_27 | 1 | 0.766 | 0.737 | 1909.4 | 1075.3 |
-| ff_125 | 0.5 | 0.689 | 0.695 | 1908.2 | 1074.5 |
-| ff_125 | 1 | 0.764 | 0.736 | 1909.4 | 1075.0 |
+| tt_27 | 0.5 | 0.672 | 0.685 | 1447.1 | 802.9 |
+| tt_27 | 1 | 0.740 | 0.722 | 1455.9 | 804.5 |
+| tt_m40 | 0.5 | 0.674 | 0.685 | 1441.9 | 799.4 |
+| tt_m40 | 1 | 0.742 | 0.722 | 1450.1 | 801.0 |
+| tt_125 | 0.5 | 0.669 | 0.684 | 1449.8 | 804.6 |
+| tt_125 | 1 | 0.737 | 0.721 | 1459.3 | 806.3 |
+| ss_m40 | 0.5 | 0.657 | 0.674 | 1118.4 | 610.7 |
+| ss_m40 | 1 | 0.719 | 0.707 | 1129.8 | 612.7 |
+| ss_27 | 0.5 | 0.655 | 0.675 | 1125.1 | 615.7 |
+| ss_27 | 1 | 0.717 | 0.709 | 1137.1 | 617.6 |
+| ss_125 | 0.5 | 0.653 | 0.675 | 1129.5 | 618.4 |
+| ss_125 | 1 | 0.715 | 0.708 | 1142.0 | 620.3 |
+| ff_m40 | 0.5 | 0.694 | 0.696 | 1909.7 | 1074.4 |
+| ff_m40 | 1 | 0.769 | 0.738 | 1909.1 | 1074.7 |
+| ff_27 | 0.5 | 0.692 | 0.696 | 1911.3 | 1075.7 |
+| ff_27 | 1 | 0.766 | 0.738 | 1911.5 | 1076.0 |
+| ff_125 | 0.5 | 0.689 | 0.695 | 1910.4 | 1075.2 |
+| ff_125 | 1 | 0.764 | 0.736 | 1911.5 | 1075.6 |
 
 ## 5. Switches
 
@@ -155,13 +155,13 @@ against a run with every gate a 1 mOhm short.
 
 | corner | on-resistance (kOhm) | Q shift by hand | Q shift simulated |
 |---|---|---|---|
-| tt_27 | 12.6 | -0.21 % | -0.21 % |
+| tt_27 | 12.6 | -0.21 % | -0.22 % |
 | tt_m40 | 24.7 | -0.41 % | -0.39 % |
 | tt_125 | 8.3 | -0.14 % | -0.15 % |
-| ss_m40 | 42.3 | -0.55 % | -0.61 % |
-| ss_27 | 17.7 | -0.23 % | -0.25 % |
+| ss_m40 | 42.3 | -0.55 % | -0.62 % |
+| ss_27 | 17.7 | -0.23 % | -0.24 % |
 | ss_125 | 10.7 | -0.14 % | -0.14 % |
-| ff_m40 | 15.3 | -0.34 % | -0.28 % |
+| ff_m40 | 15.3 | -0.34 % | -0.29 % |
 | ff_27 | 9.2 | -0.20 % | -0.19 % |
 | ff_125 | 6.4 | -0.14 % | -0.14 % |
 
@@ -173,12 +173,12 @@ on the schematic netlists (`benches/cmfb.sp`), is listed in the table below.
 
 | corner | node X, code 0 | node X, code 15 | node Y, code 0 | node Y, code 15 |
 |---|---|---|---|---|
-| tt_27 | 70.4 deg | 71.1 deg | 77.2 deg | 77.3 deg |
-| tt_m40 | 69.5 deg | 70.0 deg | 76.5 deg | 76.6 deg |
-| tt_125 | 71.6 deg | 72.3 deg | 78.0 deg | 78.1 deg |
-| ss_m40 | 71.7 deg | 72.1 deg | 77.6 deg | 77.7 deg |
-| ss_27 | 72.6 deg | 73.1 deg | 78.3 deg | 78.4 deg |
-| ss_125 | 73.8 deg | 74.3 deg | 79.1 deg | 79.2 deg |
-| ff_m40 | 66.8 deg | 67.6 deg | 75.2 deg | 75.4 deg |
-| ff_27 | 67.8 deg | 68.6 deg | 75.9 deg | 76.1 deg |
-| ff_125 | 69.0 deg | 69.9 deg | 76.7 deg | 76.9 deg |
+| tt_27 | 69.2 deg | 69.8 deg | 75.9 deg | 76.1 deg |
+| tt_m40 | 68.3 deg | 68.9 deg | 75.3 deg | 75.5 deg |
+| tt_125 | 70.3 deg | 71.0 deg | 76.7 deg | 76.9 deg |
+| ss_m40 | 70.5 deg | 70.9 deg | 76.5 deg | 76.6 deg |
+| ss_27 | 71.4 deg | 71.8 deg | 77.1 deg | 77.2 deg |
+| ss_125 | 72.5 deg | 73.0 deg | 77.9 deg | 78.0 deg |
+| ff_m40 | 65.7 deg | 66.5 deg | 74.0 deg | 74.2 deg |
+| ff_27 | 66.6 deg | 67.5 deg | 74.7 deg | 74.8 deg |
+| ff_125 | 67.8 deg | 68.7 deg | 75.5 deg | 75.7 deg |
