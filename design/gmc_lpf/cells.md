@@ -111,8 +111,9 @@ The loop has two poles. The output pole is set by the node's common-mode capacit
 high common-mode resistance, and the second pole lies at `vcmfb`, g_m of the replica over the gate
 capacitance of four load sides and the replica (about 1.3 pF). Without degeneration the
 unity-gain frequency lies a few times above the second pole for any current, because both scale
-together. Each pair is therefore degenerated between its split tails by 119 kOhm, sized by hand
-for 70 degrees at the least load, and 66.2 degrees was simulated at ff_m40 (node X, code 0).
+together. Each pair is therefore degenerated between its split tails by 49 kOhm, sized by hand
+for 70 degrees at the least load, and 66.2 degrees was simulated at ff_m40 (node X, code 0, `signoff
+sim signoff/gmc_lpf.toml cmfb` on the extracted cells).
 
 The common-mode load of a node runs from the grounded part of its fixed capacitors at code 0 to
 that part plus the grounded switched units at code 15. The plan's first cut has C2 = 2 pF and
@@ -130,9 +131,37 @@ enters through 1 F. The second cell of the node is wired as the damping cell thr
 node's differential DC level is held as the filter's loop holds it. Without that, a few percent
 of mismatch drove the outputs apart to the rails in the Monte Carlo runs.
 
+### 4.3 Matching
+
+The loop holds the amplifier's two inputs together, so the output common-mode error over mismatch
+is the amplifier's input offset: every current mismatch in it, divided by the sense pair's
+transconductance, which the degeneration holds low. The contributions of each device group are
+listed in the table below, from 300-sample runs of the `cmfb` bench (tt_27, node X, code 0) on
+the schematic with each device's copies written as separate instances, as the layout draws them,
+and one group mismatched at a time. The hand column is Pelgrom's law with the kit's threshold
+coefficients (3.36 mV um for the nfet, 5.86 mV um for the pfet).
+
+| group                               | two tail units (mV) | hand (mV) | three tail units (mV) |
+|-------------------------------------|---------------------|-----------|-----------------------|
+| CMFB tails                          | 5.49                | 4.87      | 3.01                  |
+| CMFB replica load                   | 5.14                | 4.77      | 3.02                  |
+| transconductor tails                | 3.16                | 2.77      | 2.28                  |
+| transconductor loads                | 2.73                | 2.39      | 1.90                  |
+| CMFB sense pairs                    | 1.04                | 0.95      | 0.80                  |
+| all                                 | 8.16                |           | 5.22                  |
+
+With two units the worst of the signoff's 30 samples was 21.3 mV and a fresh draw reached 23.3 mV,
+against the 20 mV row. Each CMFB tail therefore carries three units of the bias core's device,
+1.5 times the current, which lets the degeneration fall from 119 to 49 kOhm at the same phase
+margin and raises the sense pair's transconductance. On the extraction the worst of the 30
+samples is 14.8 mV (sample 23) and of samples 31 to 300 it is 18.5 mV, with a sigma of 5.6 mV.
+Four units would give about 3.9 mV of sigma but put the card's supply current at 200.1 uA,
+over its row. The tails of an odd count stand in one row as A C B D B D, a dummy, A C C D A B,
+which keeps each tail's centroid at the row's centre.
+
 ## 5. Supply budget
 
-The block's current at tt_27 is four transconductors at 10.8 uA, two amplifiers at 10.8 uA, the
-bias at 8.7 uA and the reference at 3.0 uA, 76 uA as simulated. At ff_125 it is 122 uA, and 159 uA
-with every `res_xhigh_po` scaled to 0.80, the model card's value at 125 C (sizing report,
-section 2).
+The block's current at tt_27 is four transconductors at 10.9 uA, two amplifiers at 15.8 uA, the
+bias at 8.6 uA and the reference at 3.0 uA (sizing report, section 2), 85.5 uA on the extracted
+block. At ff_125 it is 136.9 uA, and 178.2 uA with every `res_xhigh_po` scaled to 0.80, the model
+card's value at 125 C (`op` and `op_card` benches of `signoff run signoff/gmc_lpf.toml`).

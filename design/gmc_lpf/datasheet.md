@@ -51,83 +51,155 @@ the extracted top at the middle load (0.75 pF per side) with the inputs at `vcm`
 listed in the table below for the nine corners of the kit (tt, ss and ff at -40, 27 and 125 C,
 the slow and fast transistors with the passive corners that move the cutoff the same way).
 
-| corner | cutoff (MHz) | Q     | gain at 10 kHz (dB) | supply (uA) |
-|--------|--------------|-------|---------------------|-------------|
-| tt_27  | 1.0124       | 0.711 | -0.060              | 75.0        |
-| tt_m40 | 1.0081       | 0.712 | -0.061              | 60.1        |
-| tt_125 | 1.0145       | 0.710 | -0.064              | 99.2        |
-| ss_m40 | 1.0226       | 0.698 | -0.062              | 51.1        |
-| ss_27  | 0.9796       | 0.697 | -0.060              | 63.8        |
-| ss_125 | 0.9833       | 0.695 | -0.063              | 84.5        |
-| ff_m40 | 0.9956       | 0.721 | -0.061              | 72.7        |
-| ff_27  | 0.9967       | 0.720 | -0.061              | 90.6        |
-| ff_125 | 0.9963       | 0.719 | -0.065              | 119.8       |
+| corner | cutoff (MHz) | Q     | gain at 10 kHz (dB) | THD (%) | supply (uA) |
+|--------|--------------|-------|---------------------|---------|-------------|
+| tt_27  | 1.0125       | 0.712 | -0.060              | 0.111   | 85.5        |
+| tt_m40 | 1.0082       | 0.712 | -0.061              | 0.192   | 68.4        |
+| tt_125 | 1.0146       | 0.710 | -0.063              | 0.059   | 113.3       |
+| ss_m40 | 1.0230       | 0.699 | -0.061              | 0.205   | 58.2        |
+| ss_27  | 0.9799       | 0.697 | -0.060              | 0.125   | 72.8        |
+| ss_125 | 0.9836       | 0.696 | -0.062              | 0.066   | 96.5        |
+| ff_m40 | 0.9955       | 0.721 | -0.061              | 0.174   | 82.8        |
+| ff_27  | 0.9966       | 0.721 | -0.060              | 0.101   | 103.3       |
+| ff_125 | 0.9962       | 0.720 | -0.065              | 0.054   | 136.9       |
 
 The ranges over the other cases are listed in the table below, beside their limits.
 
 | quantity                | both load and input ends | 30 samples at tt_27  | limit            |
 |-------------------------|--------------------------|----------------------|------------------|
-| cutoff (-3 dB)          | 0.9761 to 1.0240 MHz     | 0.9809 to 1.0187 MHz | 0.97 to 1.03 MHz |
-| Q                       | 0.668 to 0.740           | 0.705 to 0.720       | 0.6363 to 0.7777 |
-| passband gain at 10 kHz | -0.202 to +0.028 dB      | -0.193 to +0.119 dB  | -0.5 to +0.5 dB  |
+| cutoff (-3 dB)          | 0.9760 to 1.0239 MHz     | 0.9828 to 1.0156 MHz | 0.97 to 1.03 MHz |
+| Q                       | 0.669 to 0.740           | 0.700 to 0.724       | 0.6363 to 0.7777 |
+| passband gain at 10 kHz | -0.202 to +0.029 dB      | -0.204 to +0.075 dB  | -0.5 to +0.5 dB  |
+| THD                     | 0.054 to 0.214 %         | 0.088 to 0.187 %     | at most 1 %      |
 | headroom of the devices | 65.5 mV least            |                      | at least 50 mV   |
 
-The load ends are 0.5 and 1 pF per side and the input ends 0.9 and 1.25 V, at every corner. The
-headroom is the least VDS - VDSAT of every conducting device but the bias core's start-up, at
-both input ends (ss_m40 at 1.25 V). Each Monte Carlo sample is trimmed by its own search.
+The load ends are 0.5 and 1 pF per side and the input ends 0.9 and 1.25 V, at every corner for
+cutoff, Q and gain and at tt_27, ss_m40 and ff_125 for THD. The headroom is the least VDS - VDSAT
+of every conducting device but the bias core's start-up and the trim bits' inverters, at both
+input ends (ss_m40 at 1.25 V). Each Monte Carlo sample is trimmed by its own search. The worst
+samples are sample 4 for the cutoff (0.9828 MHz) and sample 7 for THD (0.187 %).
 
 The trim codes are planned for the block as drawn, with the wiring of the extraction. On the
-schematic netlists, without that wiring, the same search gives 1.011 to 1.076 MHz, and the ff
+schematic netlists, without that wiring, the same search gives 0.9816 to 1.0768 MHz, and the ff
 corners stand above the limit (`signoff sim signoff/gmc_lpf.toml ac --schematic`). Q on the
-schematic is 0.686 to 0.717 and the supply current 51.1 to 119.7 uA.
+schematic is 0.686 to 0.718 and the supply current 58.2 to 136.9 uA.
 
-## 5. Trim
+## 5. Distortion, noise and supply rejection
+
+THD is read at 200 mVpp differential and 100 kHz, from the operating point, over the last of three
+periods of a 20 ns step, up to the fifth harmonic. Almost all of it is the third harmonic (0.1109 %
+of the 0.1110 % at tt_27), which rises as the square of the amplitude. The THD against the input
+amplitude at tt_27 on the extraction is listed in the table below, one ngspice run each of the
+sign-off run's `tran` deck at tt_27 with its amplitude changed.
+
+| input (mVpp differential) | 200   | 400   | 460   | 480   | 500   | 520   | 600   | 800   |
+|---------------------------|-------|-------|-------|-------|-------|-------|-------|-------|
+| THD (%)                   | 0.111 | 0.553 | 0.815 | 0.925 | 1.050 | 1.193 | 2.006 | 7.269 |
+
+THD reaches 1 % at 492 mVpp. Three readings of the THD at tt_27 are compared by `akitune compare`: the project's DFT over exactly one
+period gives 0.1105 % on the schematic, ngspice's `fourier` of the same waveform 0.1105 %, and the
+hand estimate 0.1061 %. The hand figure is the degenerated pair's third harmonic in moderate
+inversion (0.246 % for one cell at 100 mV peak) times 0.432, the part that the biquad keeps at a
+tenth of its cutoff, where Gm_in and Gm_fb see the same amplitude and their distortion cancels.
+The square law alone would give 0.053 %.
+
+The differential output noise from 1 kHz to 10 MHz, flicker noise included, is 188.2 uVrms at
+tt_27 and 152.2 (ff_m40) to 234.6 uVrms (ss_125) over the corners, against the stretch row's
+150 uVrms. The density and the largest contributors at tt_27 are listed in the table below, from
+`design/gmc_lpf/noise.md` (one run of `benches/noise.sp` on the schematic, 190.4 uVrms).
+
+| frequency              | 1 kHz | 10 kHz | 100 kHz | 1 MHz | 3 MHz | 10 MHz |
+|------------------------|-------|--------|---------|-------|-------|--------|
+| density (nV/rtHz)      | 682   | 268    | 134     | 123   | 53    | 15     |
+
+| contributor                    | share of the noise power |
+|--------------------------------|--------------------------|
+| transconductor tails           | 51 %                     |
+| transconductor loads           | 31 %                     |
+| transconductor input pairs     | 17 %                     |
+| CMFB, trim array and the rest  | under 1 %                |
+
+ngspice gives the `res_xhigh_po` body, a voltage-dependent resistor in the kit's model, no thermal
+noise, so the degeneration resistors are missing from these figures. By the sizing report's hand
+equations they add about 55 uVrms, which puts the noise at tt_27 near 196 uVrms. The thermal
+estimate by hand is 142 uVrms (sizing report), beside which the bench reads 34 % higher with its
+flicker noise.
+
+A ripple on vdd at 100 kHz reaches the differential output at least 58.3 dB down over 30
+mismatch samples at tt_27 (sample 23), against the stretch row's 40 dB. The outputs' common mode
+follows `vcm`, which is 8/13 of vdd, so the common-mode ripple that the ADC sees is 4.17 to 4.27 dB
+under the supply ripple.
+
+The dynamic range at 1 % THD is 59.2 dB at tt_27: an output of 172.6 mVrms against 188.2 uVrms
+of noise (58.9 dB with the resistors' noise by hand). With P = 1.8 V x 85.5 uA = 154 uW, N = 2,
+fc = 1.0125 MHz and DR as a power ratio, the figure of merit P / (N fc DR) is 0.090 fJ (0.098 fJ
+with the resistors' noise by hand).
+
+## 6. Power-up
+
+The benches after trim start from the operating point. Every net of the block but the trim
+units' inner plates starts from a nodeset, and the first operating point's solution becomes the
+start of every later trial of the search. ngspice's Newton iteration then converges without gmin
+stepping at every corner but ff_m40, where gmin stepping settles on the same state. At ss, -40 C, over 30 samples at 1.62 V and 30 samples with low passives, the
+operating point at the found code lies within 15.7 mV of `vcm` on either output and either side
+of node X, where before 3 of 60 samples settled with node X below ground.
+
+From a supply ramp of 10 us at every corner, and of 1 ms at tt_27 and ss_m40, both outputs and
+both sides of node X stand within 0.7 mV of `vcm` 10 us after the ramp, and within 15.8 mV over 30
+samples at ss_m40 (sample 16), against 150 mV. The bias core then carries 1.85 to 4.34 uA over the
+corners and 1.59 uA least over the samples, inside its window of 1.38 to 5.42 uA. Without the
+start-up device the core stays dead after the slow ramp and the outputs about 1.07 V from `vcm`,
+which the planted fault `startup_removed_powerup` shows.
+
+## 7. Trim
 
 The trim code rises with capacitance, so the cutoff falls as the code rises. One code step is
 3.8 % of the cutoff at tt_27 (trim report, section 3). The register should reset to code 8,
 which holds the untrimmed cutoff within -27.3 % (ss_m40) and +24.4 % (ff_27) on the extracted
-top. The worst residual that the plan predicts after the search is 2.4 % at the nine corners.
+top. The worst residual that the plan predicts after the search is 2.3 % at the nine corners.
 
 The code is found by a successive approximation over the four bits, followed by a check of the
 next code up, in at most five AC measurements. On the extracted top the codes found are 6 at tt,
 0 to 1 at ss and 15 at ff.
 
-A part is trimmed once, at 27 C. With the code held, the cutoff stays within 0.9734 to 1.0081
-MHz at -40 C and 0.9833 to 1.0145 MHz at 125 C as the kit's models simulate. ngspice leaves out
+A part is trimmed once, at 27 C. With the code held, the cutoff stays within 0.9737 to 1.0082
+MHz at -40 C and 0.9837 to 1.0146 MHz at 125 C as the kit's models simulate. ngspice leaves out
 the temperature coefficient of `res_xhigh_po`, and with the coefficient of the model card the held
 cutoff falls to 0.828 MHz at -40 C and rises to 1.264 MHz at 125 C, because the constant-gm bias
 makes Gm follow 1/R. A cutoff within 3 % over temperature therefore needs a new search at each
-temperature. With every `res_xhigh_po` at 0.80 of its value at ff_125 the cutoff is 1.216 MHz even
-at code 15, which the 4 bits cannot bring back, while Q (0.721), gain (-0.045 dB), headroom
-(71.8 mV) and supply current (155.9 uA) stay within their limits.
+temperature. With every `res_xhigh_po` at 0.80 of its value at ff_125 the cutoff is 1.215 MHz even
+at code 15, which the 4 bits cannot bring back, while Q (0.721), gain (-0.044 dB), THD (0.038 %),
+headroom (71.8 mV) and supply current (178.2 uA against 200 uA) stay within their limits.
 
 Each MIM of a unit is switched by an nfet_01v8 and a pfet_01v8 of 1/0.15 um. The gate measures
 6.4 kOhm (ff_125) to 42.3 kOhm (ss_m40) with its channel at the output common mode, and lowers Q
 at code 15 by 0.14 % (ff_125) to 0.61 % (ss_m40) against ideal switches (trim report, section 5).
 
-## 6. Layout
+## 8. Layout
 
-The block is 193.0 um by 202.0 um, 38,978 um2 against the 50,000 um2 of the area row. Its floor
-plan is shown below (`floorplan.png`, drawn by `floorplan.py` from the top's GDS), and its cells
-are listed in the table that follows.
+The block is 203.2 um by 202.0 um, 41,040 um2 against the 50,000 um2 of the area row and 2.6 %
+over the plan's aim of 40,000 um2, since each CMFB amplifier carries three tail units for its
+matching. Its floor plan is shown below (`floorplan.png`, drawn by `floorplan.py` from the top's
+GDS), and its cells are listed in the table that follows.
 
 ![Floor plan of gmc_lpf](floorplan.png)
 
 | cell               | copies | area of one (um2) | area (um2) |
 |--------------------|--------|-------------------|------------|
 | gmc_transconductor | 4      | 3,502.8           | 14,011     |
-| gmc_cmfb           | 2      | 3,735.2           | 7,470      |
+| gmc_cmfb           | 2      | 4,938.4           | 9,877      |
 | gmc_bias           | 1      | 2,964.6           | 2,965      |
 | gmc_vcm            | 1      | 1,152.9           | 1,153      |
-| gmc_trim_array     | 1      | 8,621.4           | 8,621      |
-| gaps and edges     |        |                   | 4,758      |
+| gmc_trim_array     | 1      | 8,619.9           | 8,620      |
+| gaps and edges     |        |                   | 4,414      |
 
 The trim array holds 5,178 um2 of MIM, 60 % of its box. The wiring runs over the cells in metal3
 and metal4 and never over the MIM. The design of the layout is described in
 `design/gmc_lpf/layout.md`.
 
-## 7. Not yet characterised
+## 9. Common-mode accuracy
 
-Distortion, noise, supply rejection and power-up from a supply ramp are not characterised yet.
-The common-mode error of the node X loop over 30 mismatch samples reaches 21.3 mV against the
-project's 20 mV row. Both stand in `signoff/pending` with their reasons.
+The output common mode stands within 0.67 mV of `vcm` at every corner and code, and within 5.8 mV
+at both ends of the input range. Over 30 mismatch samples at tt_27 the error of node X at code 0
+reaches 14.8 mV (sample 23) against 20 mV, and 18.5 mV at most over 270 further samples, with a
+sigma of 5.6 mV (`signoff sim signoff/gmc_lpf.toml cmfb --corner tt_27 --samples 300`).

@@ -107,21 +107,20 @@ metal3 at the upper edge. The array is 173.1 um by 49.8 um, 8,621 um2, of which 
 
 The cells stand in two rows above the trim array. The four transconductors form the upper row,
 Gm_in and Gm_fb (node X) on the left and Gm_f and Gm_d (node Y) on the right. The two CMFB
-amplifiers, the bias core and the Vcm reference form the lower row, the reference turned a
-quarter counterclockwise so that its short side stands in the row. The trim array spans the
-width below. Cells keep 2 um between their boxes. The rows are listed in the table below, with
-the figures of `signoff run signoff/gmc_lpf.toml` (area items) and the GDS boxes.
+amplifiers and the bias core form the middle row. The trim array and the Vcm reference, turned a
+quarter counterclockwise so that its long side stands upright, share the bottom row. Cells keep
+2 um between their boxes. The rows are listed in the table below, with the GDS boxes.
 
-| row    | cells, left to right                       | width (um) | height (um) |
-|--------|--------------------------------------------|------------|-------------|
-| upper  | Gm_in, Gm_fb, Gm_f, Gm_d                   | 191.2      | 75.7        |
-| lower  | CMFB of X, CMFB of Y, bias, Vcm reference  | 193.0      | 72.5        |
-| bottom | trim array                                 | 173.1      | 49.8        |
+| row    | cells, left to right             | width (um) | height (um) |
+|--------|----------------------------------|------------|-------------|
+| upper  | Gm_in, Gm_fb, Gm_f, Gm_d         | 191.2      | 75.7        |
+| middle | CMFB of X, CMFB of Y, bias       | 200.9      | 72.5        |
+| bottom | trim array, Vcm reference        | 203.2      | 49.8        |
 
-The block is 193.0 um by 202.0 um, 38,978 um2 (area item of `signoff run
-signoff/gmc_lpf.toml`). The lower row's
-height is set by the bias cell, so each CMFB amplifier, 63.3 um tall, can grow by 9.2 um (about
-540 um2) without moving any other cell. That is the room kept for a larger CMFB pair.
+The block is 203.2 um by 202.0 um, 41,040 um2 (GDS box). Each CMFB amplifier carries three tail
+units per tail since the second attempt at its Monte Carlo error, which made it 78.0 um wide
+against 59.0 um before. With the reference still in the middle row that row would be 231 um wide,
+so the reference moved beside the trim array, whose row had 30 um to spare.
 
 The wiring runs over the cells, vertical in metal3 and horizontal in metal4, never over the trim
 array. The cells hold only local interconnect, metal1 and metal2, and each lands the level above
