@@ -102,9 +102,9 @@ wiring by more than 5 % (0.01 in the unit scale).
 approximation in one ngspice control loop (at most five AC runs, so a Monte Carlo sample keeps its
 mismatch), and measures cutoff, Q and gain at the code found. With `held=1` the code found at 27 C
 is held at -40 and 125 C in the same run. `benches/op.sp` gives the supply current and the least
-saturation margin of every conducting device but the bias cell's start-up, which works in triode.
-The extraction of the block is flat, so the margin reader tells the start-up devices by the nets
-they touch. `python3 -m akitune.card` runs these decks with every `res_xhigh_po` scaled by the
+saturation margin at the reset code of every conducting device but the bias cell's start-up and
+the trim bits' inverters, which work in triode. The extraction of the block is flat, so the
+margin reader tells those devices by the nets they touch. `python3 -m akitune.card` runs these decks with every `res_xhigh_po` scaled by the
 card's coefficient, which ngspice leaves out, and with `--passives low` at the crossing of ss
 transistors with low passives. `akitune compare` puts each corner's predicted code and cutoff
 beside the search's on the schematic.
