@@ -28,7 +28,8 @@ def sized(cell, role, copies=None):
 # References sized like what they copy
 # ----------------------------------------------------------------------------
 
-@pytest.mark.parametrize("deck", ["benches/bias.sp", "benches/startup.sp", "benches/compare/core_current.sp"])
+@pytest.mark.parametrize("deck", ["benches/bias.sp", "benches/startup.sp", "benches/compare/core_current.sp",
+                                  "benches/powerup.sp"])
 def test_core_probe_copies_the_core_diode(deck):
     assert instance(deck, "xprobe") == sized("gmc_bias", "core_diode")
 
@@ -128,3 +129,24 @@ def test_model_check_refuses_the_long_pullup(tmp_path):
     body = "vg g 0 0\nx1 d g 0 0 sky130_fd_pr__pfet_01v8 w=0.42 l=20\nvd d 0 0\n.control\nop\n.endc"
     with pytest.raises(spice.SpiceError, match="Pclm"):
         spice.run(body, tmp_path, CORNERS["ss_m40"], check_models=True)
+
+
+# ----------------------------------------------------------------------------
+# Power-up of the whole filter
+# ----------------------------------------------------------------------------
+
+FILTER_CELLS = ("gmc_transconductor", "gmc_cmfb", "gmc_bias", "gmc_vcm", "gmc_trim_array", "gmc_lpf")
+
+
+def test_powerup_reads_the_settled_filter_and_the_bias_core(tmp_path):
+    body = bench.deck_body(ROOT / "benches" / "powerup.sp", [ROOT / "netlist" / f"{cell}.spice" for cell in FILTER_CELLS])
+    values = spice.run(body, tmp_path / "powerup", CORNERS["tt_27"],
+                       want=("outp_v", "outn_v", "xp_v", "xn_v", "vcm_v", "life_mv", "core_ua")).values
+    # the life figure is the largest of the four distances
+    distances = [abs(values[name] - values["vcm_v"]) for name in ("outp_v", "outn_v", "xp_v", "xn_v")]
+    assert values["life_mv"] == pytest.approx(1000 * max(distances), abs=1e-3)
+    assert values["life_mv"] < 20
+    # the replica reads what the bias bench's probe reads from the same core in DC
+    bias = bench.deck_body(ROOT / "benches" / "bias.sp", [ROOT / "netlist" / "gmc_bias.spice"])
+    core = spice.run(bias, tmp_path / "bias", CORNERS["tt_27"], want=("core_ua",)).values["core_ua"]
+    assert values["core_ua"] == pytest.approx(core, rel=0.01)

@@ -567,3 +567,27 @@ def test_psrr_common_mode_follows_the_divider(tmp_path):
     assert values["psrr_cm_db"] == pytest.approx(-20 * math.log10(below / total), abs=0.3)
     # without mismatch the differential output sees no ripple
     assert values["psrr_db"] > values["psrr_cm_db"] + 60
+
+
+# The start distance on fixed levels: each of the four nets in turn stands
+# furthest from vcm, so the figure must follow whichever it is.
+START_DECK = """* start distance on fixed levels
+vvcm     vcm   0     1.1
+voutp    outp  0     {{1.1 + {outp}}}
+voutn    outn  0     {{1.1 + {outn}}}
+vxp      xp    0     {{1.1 + {xp}}}
+vxn      xn    0     {{1.1 + {xn}}}
+.control
+{lines}
+.endc
+.end
+"""
+
+
+@pytest.mark.parametrize("offsets, largest", [((0.02, -0.01, 0.005, 0.0), 20), ((0.0, 0.005, -0.01, -0.12), 120),
+                                              ((-0.03, 0.0, 0.05, 0.01), 50), ((0.0, -0.07, 0.02, 0.0), 70)])
+def test_start_distance_takes_the_furthest_net(tmp_path, offsets, largest):
+    outp, outn, xp, xn = offsets
+    lines = "\n".join(trim.start_lines()).replace("v(xdut.xp)", "v(xp)").replace("v(xdut.xn)", "v(xn)")
+    printed, log = ngspice(START_DECK.format(outp=outp, outn=outn, xp=xp, xn=xn, lines=lines), tmp_path)
+    assert printed["start_mv"] == pytest.approx(largest, abs=1e-6), log
