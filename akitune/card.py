@@ -28,8 +28,8 @@ from pathlib import Path
 from . import bench, margin, models, spice
 from . import thd as tone
 
-NEEDED = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_RES_SCALE")
-HELD_NEEDED = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR")
+HEADER_NEEDED = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR")
+NEEDED = HEADER_NEEDED + ("SIGNOFF_RES_SCALE",)
 PRINTED = re.compile(r"^\s*[a-z_][\w]*\s*=\s*\S+\s*$", re.I)
 HELD_ENDS = (("cold", -40.0), ("hot", 125.0))
 # the kit's resistor parameter files by corner, as models.card_factor names them
@@ -162,7 +162,7 @@ def value_of(printed, name):
 def run(bench_path, environ=os.environ, margins=(), skip_nets=(), passives=None, thd=False):
     """The deck behind the scaled header; with passives, at the crossing with those passives instead."""
     if passives:
-        folder = _environment(environ, HELD_NEEDED)
+        folder = _environment(environ, HEADER_NEEDED)
         scale = 1.0
     else:
         folder = _environment(environ, NEEDED)
@@ -189,7 +189,7 @@ def run(bench_path, environ=os.environ, margins=(), skip_nets=(), passives=None,
 
 def run_held(bench_path, environ=os.environ):
     """Search at the corner's temperature, then hold the code at -40 and 125 C, all on the card."""
-    folder = _environment(environ, HELD_NEEDED)
+    folder = _environment(environ, HEADER_NEEDED)
     header_text = Path(environ["SIGNOFF_HEADER"]).read_text()
     corner = resistor_corner(header_text)
     lines = header_text.splitlines()

@@ -431,7 +431,7 @@ foreach name $placed {
     foreach entry [dict get $drawn $child inner] {
         lassign $entry net layer
         lassign [turn_box [dict get $orients $name] [dict get $origins $name] [lrange $entry 2 5]] x1 y1 x2 y2
-        box values [um [expr {min($x1, $x2)}]] [um [expr {min($y1, $y2)}]] [um [expr {max($x1, $x2)}]] [um [expr {max($y1, $y2)}]]
+        box values [um $x1] [um $y1] [um $x2] [um $y2]
         label ${name}_$net c $layer
     }
 }

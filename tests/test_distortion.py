@@ -5,12 +5,11 @@
 import math
 import os
 import shutil
-import subprocess
 from pathlib import Path
 
 import pytest
 
-from akitune import distortion, fit, netlist, size, spice, thd
+from akitune import card, distortion, fit, netlist, size, spice, thd
 from akitune.distortion import DistortionError
 
 ROOT   = Path(__file__).resolve().parents[1]
@@ -93,25 +92,13 @@ wrdata out.txt v(outp)
 """
 
 
-def ngspice(text, folder):
-    folder = Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / "deck.sp").write_text(text)
-    (folder / ".spiceinit").write_text("set num_threads=1\nset ngbehavior=hsa\n")
-    done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True,
-                          env={**os.environ, "SPICE_USERINIT_DIR": str(folder), "OMP_NUM_THREADS": "1"},
-                          timeout=120)
-    assert done.returncode == 0, done.stdout + done.stderr
-    return done.stdout
-
-
 def test_ideal_cubic_biquad_matches_the_hand_hd3(tmp_path):
     amplitude, tone, f0, c2 = 0.1, 100e3, 1e6, 2e-12
     c1 = c2 / Q ** 2
     gm = 2 * math.pi * f0 * math.sqrt(c1 * c2)
     cube = 0.4
-    ngspice(CUBIC.format(gm=gm, cube=cube, c1=c1, c2=c2, half=amplitude / 2, minus=-amplitude / 2, tone=tone),
-            tmp_path)
+    card.simulate(CUBIC.format(gm=gm, cube=cube, c1=c1, c2=c2, half=amplitude / 2, minus=-amplitude / 2, tone=tone),
+                  tmp_path, "deck", os.environ)
 
     amplitudes = thd.harmonics(thd.read_waveform(tmp_path / "out.txt"), tone, 5)
     simulated = 100 * amplitudes[2] / amplitudes[0]

@@ -6,7 +6,6 @@ import functools
 import math
 import os
 import random
-import shutil
 import subprocess
 import sys
 import tempfile
@@ -14,6 +13,7 @@ from pathlib import Path
 
 import pytest
 
+from akitune import card
 from akitune.thd import ThdError, fourier_table, harmonics, main, read_waveform, thd_percent
 
 CASES   = Path(__file__).resolve().parent / "cases" / "thd"
@@ -24,13 +24,8 @@ ROOT    = Path(__file__).resolve().parent.parent
 def cubic():
     """Waveform and log of one ngspice run of cubic.sp, a 100 kHz sine through a cubic source and an RC."""
     folder = Path(tempfile.mkdtemp(prefix="akitune_cubic_"))
-    shutil.copy(CASES / "cubic.sp", folder)
-    (folder / ".spiceinit").write_text("set num_threads=1\n")
-    done = subprocess.run(["ngspice", "-b", "cubic.sp"], cwd=folder, capture_output=True, text=True, timeout=120,
-                          env={**os.environ, "SPICE_USERINIT_DIR": str(folder), "OMP_NUM_THREADS": "1"})
-    assert done.returncode == 0, done.stdout[-2000:]
-    (folder / "cubic.out").write_text(done.stdout)
-    return folder / "tran.txt", folder / "cubic.out"
+    _, log = card.simulate((CASES / "cubic.sp").read_text(), folder, "cubic", os.environ)
+    return folder / "tran.txt", folder / "cubic.log"
 
 FREQUENCY = 100e3
 PERIOD    = 1 / FREQUENCY

@@ -26,7 +26,7 @@ transconductor side's current, 1.35 uA at tt_27.
 | bias core source device (K = 4)  | 8                | 2.70 uA          |
 | cascode bias sink                | 2                | 2.70 uA          |
 | start-up sense                   | 2                | about 0.5 uA (triode) |
-| CMFB tail, each of four          | 2                | 2.70 uA          |
+| CMFB tail, each of four          | 3                | 4.05 uA          |
 
 ## 2. Bias core
 
@@ -93,14 +93,14 @@ side of a transconductor. The devices are listed in the table below.
 |------------|-----------------|-------------------|-----------|--------|--------------------------|
 | xm1, xm3   | sense           | nfet_01v8         | 2/2       | 4 each | da outp/outn sa1/sb1 vss |
 | xm2, xm4   | sense           | nfet_01v8         | 2/2       | 4 each | vcmfb vcm sa2/sb2 vss    |
-| xm5 to xm8 | tail            | nfet_01v8         | 3/2       | 2 each | sa1, sa2, sb1, sb2 to vss |
-| xra, xrb   | degeneration    | res_xhigh_po_0p69 | 0.69/37.6 | 1 each | sa1 to sa2, sb1 to sb2   |
-| xm9, xm11  | replica load    | pfet_01v8         | 6/2       | 4 each | fb/fa vcmfb/da vdd vdd   |
-| xm10, xm12 | replica cascode | pfet_01v8         | 8/1       | 4 each | vcmfb/da vbp fb/fa vdd   |
+| xm5 to xm8 | tail            | nfet_01v8         | 3/2       | 3 each | sa1, sa2, sb1, sb2 to vss |
+| xra, xrb   | degeneration    | res_xhigh_po_0p69 | 0.69/15.4 | 1 each | sa1 to sa2, sb1 to sb2   |
+| xm9, xm11  | replica load    | pfet_01v8         | 6/2       | 6 each | fb/fa vcmfb/da vdd vdd   |
+| xm10, xm12 | replica cascode | pfet_01v8         | 8/1       | 6 each | vcmfb/da vbp fb/fa vdd   |
 
 The replica on the vcm side (xm9 under xm10, the cascode's drain tied to the load's gate) is one
-load side of a transconductor under its cascode, so its VSD equals the loads' and the mirror is
-one to one. The replica on the other side gives the sense devices the same drain voltage. When
+and a half load sides of a transconductor under its cascode, carrying the vcm-side devices' 8.1 uA at
+the loads' current density, so its VSD equals the loads' and each load side mirrors 4/6 of it. The replica on the other side gives the sense devices the same drain voltage. When
 the output common mode rises, the vcm-side devices carry less, `vcmfb` rises, and the loads
 carry less, so the loop is negative. At one unit density for every mirror the systematic error
 of the output common mode stays under 3 mV at every corner (`cmfb` bench).
