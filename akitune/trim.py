@@ -202,18 +202,16 @@ xdut     inp   inn   outp  outn  vcm   t0    t1    t2    t3    vdd   0     gmc_l
 vheld    held  0     {{held}}
 vcodein  codein 0    {{code_in}}
 
-* Starting point on every net of the block but the trim bits' inverter
-* outputs and the units' inner plates, and 1 TOhm from every node to ground.
-* The first operating point starts from the formulas below; the control
-* block then copies its solution into the start parameters, so every later
-* reset starts on it. From there ngspice's Newton iteration converges at
-* once at every corner but ff_m40, where gmin stepping still runs from that
-* start and settles on the same state. From a start that is far off, gmin
-* stepping can settle where the degeneration resistors, whose card lowers R
-* at large voltages across them, hold hundreds of volts, or with node X
-* below ground and both outputs near vdd (3 of 60 samples at ss, -40 C and
-* 1.62 V), and a trial can then read a wrong cutoff without failing. The
-* shunts draw picoamperes.
+* Starting point on every net of the block, and 1 TOhm from every node to
+* ground. The first operating point starts from the formulas below; the
+* control block then copies its solution into the start parameters, so every
+* later reset starts on it. The trim units' plates and the bits' inverter
+* outputs follow the code instead: an on plate starts at the side that its
+* gate joins it to, an off plate at ground. From a start that is far off,
+* gmin stepping can settle where the degeneration resistors, whose card
+* lowers R at large voltages across them, hold hundreds of volts, or with
+* node X below ground or at vdd, and a trial can then read a wrong cutoff or
+* none. The shunts draw picoamperes.
 {nodesets}
 .options rshunt=1e12
 """
@@ -295,20 +293,45 @@ def extracted_nets(text):
 
 
 def unstarted(extracted_text, sizes):
-    """Inner nets of the flat extraction that no nodeset reaches.
-
-    The trim bits' inverter outputs are driven, and the units' inner plates
-    float behind an open gate at a level that leakage sets, so neither has one.
-    """
+    """Inner nets of the flat extraction that no nodeset reaches."""
     _, nets = extracted_nets(extracted_text)
-    started = {net.removeprefix("xdut.").replace(".", "_") for net in start_values(sizes)}
-    left = {f"xtrim_trimb{bit}" for bit in range(BITS)}
-    left |= {f"xtrim_u{node}{bit}{side}" for bit in range(BITS) for node in "xy" for side in "pn"}
-    return sorted(nets - started - left)
+    started = {net.removeprefix("xdut.").replace(".", "_") for net in (*start_values(sizes), *switched_starts(sizes))}
+    return sorted(nets - started)
 
 
 # A start parameter below this is unset, and the nodeset takes its formula
 UNSET = -10
+
+
+def _started(net, value):
+    """A net's start: the captured operating point once there is one, its formula before."""
+    name = start_name(net)
+    return f"ternary_fcn({name} > {UNSET + 1}, {name}, {value})"
+
+
+def switched_starts(sizes):
+    """{net: start} of the trim array's nets that follow the code, none of them captured.
+
+    An on unit's plate sits at the side that its gate joins it to. An off
+    plate floats where femtoampere leakage and the 1 TOhm shunt set it, and
+    starts at ground. Without these starts a new code leaves Newton's
+    iteration to gmin stepping, which can settle with node X at vdd (a
+    sample at ff_m40).
+    """
+    values = start_values(sizes)
+    ports = next(nets for instance, kind, nets in netlist.TOPOLOGY[TOP] if kind == "cell:gmc_trim_array")
+    names = dict(zip(sizes["gmc_trim_array"]["ports"], ports))
+    top_ports = set(LOAD_PORTS)
+    starts = {}
+    for instance, role, nets, *_ in netlist.TOPOLOGY["gmc_trim_array"]:
+        if role == "inverter_n":
+            bit = nets[1].removeprefix("trim")
+            starts[f"xdut.xtrim.{nets[0]}"] = f"ternary_fcn(b{bit} > 0.5, 0, vdd)"
+        elif role == "switch_n":
+            plate, bit, joined = nets[0], nets[1].removeprefix("trim"), names[nets[2]]
+            side = joined if joined in top_ports else f"xdut.{joined}"
+            starts[f"xdut.xtrim.{plate}"] = f"ternary_fcn(b{bit} > 0.5, {_started(side, values[side])}, 0)"
+    return starts
 
 
 def nodeset_lines(sizes, per_line=3):
@@ -316,8 +339,8 @@ def nodeset_lines(sizes, per_line=3):
     names = [start_name(net) for net in values]
     lines = [".param " + " ".join(f"{name}={UNSET}" for name in names[index:index + 6])
              for index in range(0, len(names), 6)]
-    entries = [f"v({net})={{ternary_fcn({name} > {UNSET + 1}, {name}, {value})}}"
-               for (net, value), name in zip(values.items(), names)]
+    entries = [f"v({net})={{{_started(net, value)}}}" for net, value in values.items()]
+    entries += [f"v({net})={{{value}}}" for net, value in switched_starts(sizes).items()]
     lines += [".nodeset " + " ".join(entries[index:index + per_line]) for index in range(0, len(entries), per_line)]
     return "\n".join(lines)
 

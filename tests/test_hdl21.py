@@ -264,7 +264,8 @@ def starting_point():
 def filter_body(paths):
     cells = [path.read_text() for path in paths]
     circuit = [
-        ".param vin_cm=0",
+        # the trim pins at 0, which the trim nets' starts read as the code's bits
+        ".param vin_cm=0 " + " ".join(f"b{bit}=0" for bit in range(netlist.BITS)),
         "vdd   vdd  0    {vdd}",
         *(f"vt{bit}   t{bit}   0    0" for bit in range(netlist.BITS)),
         "vinp  inp  vcm  dc 0 ac 0.5",

@@ -10,6 +10,7 @@
 import json
 import math
 import os
+import re
 import subprocess
 from pathlib import Path
 from types import SimpleNamespace
@@ -504,15 +505,25 @@ def test_every_bench_starts_from_the_same_nodesets():
 
 def test_every_inner_net_of_the_schematic_has_a_start():
     sizes = netlist.load(SIZES)
-    started = trim.start_values(sizes)
+    started = {**trim.start_values(sizes), **trim.switched_starts(sizes)}
     for instance, kind, nets in netlist.TOPOLOGY["gmc_lpf"]:
         cell = kind.split(":", 1)[1]
         _, inner = trim.extracted_nets((ROOT / "netlist" / f"{cell}.spice").read_text())
         missing = {net for net in inner if f"xdut.{instance}.{net}" not in started}
-        # the bit inverters' outputs are driven, the units' plates float behind an open gate
-        missing -= {f"trimb{bit}" for bit in range(trim.BITS)}
-        missing -= {f"u{node}{bit}{side}" for bit in range(trim.BITS) for node in "xy" for side in "pn"}
         assert not missing, f"{instance}: {sorted(missing)}"
+
+
+def test_an_on_plate_starts_at_the_side_its_gate_joins():
+    # the array's netlist: unit xcx0p runs from xp to plate ux0p, whose gate
+    # joins it to xn; node Y's sides are the block's outputs
+    starts = trim.switched_starts(netlist.load(SIZES))
+    text = (ROOT / "netlist" / "gmc_trim_array.spice").read_text()
+    assert re.search(r"(?m)^xsnx0p ux0p trim0 xn vss ", text)
+    assert starts["xdut.xtrim.ux0p"].startswith("ternary_fcn(b0 > 0.5, ternary_fcn(start_xn > ")
+    assert starts["xdut.xtrim.uy3n"].startswith("ternary_fcn(b3 > 0.5, ternary_fcn(start_outp > ")
+    assert starts["xdut.xtrim.ux2n"].endswith(", 0)")
+    assert starts["xdut.xtrim.trimb1"] == "ternary_fcn(b1 > 0.5, 0, vdd)"
+    assert len(starts) == trim.BITS * (1 + 4)
 
 
 EXTRACTION = """* gmc_lpf, extracted by Magic
