@@ -111,13 +111,14 @@ def _plan(args):
     spec = specification.load(root / args.spec, root)
     sizes = netlist.load(root / SIZES)
     build = root / "build" / "plan"
-    committed = trim.committed_wiring(sizes)
-    measured, runs, pairs = {}, 0, {}
+    committed, committed_samples = trim.committed_wiring(sizes), trim.committed_mismatch(sizes)
+    measured, drawn_samples, runs, pairs = {}, {}, 0, {}
     if args.extracted:
-        measured, runs, pairs = trim.wiring(root, spec, sizes, root / args.extracted, build / "wiring",
-                                            jobs=args.jobs)
+        measured, drawn_samples, runs, pairs = trim.wiring(root, spec, sizes, root / args.extracted, build / "wiring",
+                                                           jobs=args.jobs)
     wired = committed if args.check or not measured else measured
-    planned, figures = trim.plan(root, spec, sizes, build, jobs=args.jobs, wired=wired)
+    samples = (committed_samples if args.check or not drawn_samples else drawn_samples) or None
+    planned, figures = trim.plan(root, spec, sizes, build, jobs=args.jobs, wired=wired, samples=samples)
     figures["runs"] += runs
     figures["pairs"] = pairs
     decks = trim.decks(spec, planned)
@@ -128,6 +129,7 @@ def _plan(args):
                 found.append(f"{path} differs from the deck that akitune.trim writes")
         if measured:
             found += trim.wiring_differences(committed, measured)
+            found += trim.mismatch_differences(committed_samples, drawn_samples)
             lost = trim.unstarted((root / args.extracted / f"{trim.TOP}.spice").read_text(), sizes)
             found += [f"net {net} of the extraction has no starting point in the benches" for net in lost]
         for line in found:

@@ -5,6 +5,7 @@
 import math
 import re
 from pathlib import Path
+from typing import NamedTuple
 
 from . import bench, models, netlist, report, size, spice
 
@@ -698,9 +699,26 @@ def strength(found, unit):
     return strength_hz_f, strength_hz_f / first
 
 
-def _triples(strengths):
-    """(A, offset, scale) for every strength; a bare strength has no wiring."""
-    return [(item, 0.0, 1.0) if isinstance(item, (int, float)) else tuple(item) for item in strengths]
+class Span(NamedTuple):
+    """Strengths from low to high on one wiring, such as a corner's reach under mismatch."""
+    low:    float
+    high:   float
+    offset: float = 0.0
+    scale:  float = 1.0
+
+
+def _spans(strengths):
+    """Every strength as a Span; a bare strength has no wiring, and (A, offset, scale) is one point."""
+    found = []
+    for item in strengths:
+        if isinstance(item, Span):
+            found.append(item)
+        elif isinstance(item, (int, float)):
+            found.append(Span(item, item))
+        else:
+            value, offset, scale = item
+            found.append(Span(value, value, offset, scale))
+    return found
 
 
 def nearest_code(value, begin, unit, target, codes):
@@ -714,13 +732,46 @@ def residual(strengths, start, unit, target, codes):
 
     A strength may come as (A, offset, scale): the wired node then carries
     the offset on top of the planned C0 and scale times the planned unit,
-    as the extracted array does with its bottom-plate wiring.
+    as the extracted array does with its bottom-plate wiring. A Span counts
+    every strength from its low to its high end.
     """
     worst = 0.0
-    for value, offset, scale in _triples(strengths):
-        best = min(abs(value / (start + offset + code * unit * scale) / target - 1) for code in range(codes))
-        worst = max(worst, best)
+    for low, high, offset, scale in _spans(strengths):
+        worst = max(worst, _span_worst(low, high, start + offset, unit * scale, target, codes))
     return worst
+
+
+def span_points(low, high, begin, unit, target, codes):
+    """The strengths from low to high where the least error over the codes peaks.
+
+    The least error peaks where two neighbouring codes miss the target by as
+    much on either side, so over a span it is worst at an end or at such a
+    crossing inside it, and the cutoff after the best code is least or
+    greatest there too.
+    """
+    values = [low, high]
+    first = max(math.floor((low / target - begin) / unit), 0)
+    last = min(math.floor((high / target - begin) / unit), codes - 2)
+    for code in range(first, last + 1):
+        crossing = 2 * target / (1 / (begin + code * unit) + 1 / (begin + (code + 1) * unit))
+        if low < crossing < high:
+            values.append(crossing)
+    return values
+
+
+def _span_worst(low, high, begin, unit, target, codes):
+    return max(_best(value, begin, unit, target, codes) for value in span_points(low, high, begin, unit, target, codes))
+
+
+def _best(value, begin, unit, target, codes):
+    """Least |f / target - 1| of f(n) = A / (begin + n unit) over the codes.
+
+    The error falls until the total reaches A / target and rises after it, so
+    the best code is one of the two codes around that total.
+    """
+    ideal = (value / target - begin) / unit
+    low = min(max(math.floor(ideal), 0), codes - 1)
+    return min(abs(value / (begin + code * unit) / target - 1) for code in (low, min(low + 1, codes - 1)))
 
 
 def place(strengths, target, codes, steps=400):
@@ -730,7 +781,7 @@ def place(strengths, target, codes, steps=400):
     each relative step Cu / C0 the start C0 is swept around the least of these
     totals, keeping the best.
     """
-    needs = [value / target - offset for value, offset, _ in _triples(strengths)]
+    needs = [value / target - span.offset for span in _spans(strengths) for value in (span.low, span.high)]
     if min(needs) <= 0:
         raise TrimError("a wiring offset exceeds the capacitance that its strength asks for")
     weak, strong = min(needs), max(needs)
@@ -744,6 +795,17 @@ def place(strengths, target, codes, steps=400):
             if best is None or found < best[2]:
                 best = (start, ratio * start, found)
     return best
+
+
+def near_ends(strengths, spread):
+    """Names of the corners whose strength lies within the samples' spread of the weakest or the strongest.
+
+    Such a corner can hold the mismatch sample that sets an end of the array.
+    """
+    if not strengths or spread < 1:
+        raise TrimError(f"no corners, or a sample spread of {spread!r}, to find the array's ends from")
+    weakest, strongest = min(strengths.values()), max(strengths.values())
+    return {name for name, value in strengths.items() if value <= weakest * spread or value >= strongest / spread}
 
 
 def reset_code(fits, unit, target, codes):
@@ -794,15 +856,12 @@ def _netlists(sizes, folder):
     return folder
 
 
-def _runs(root, spec, sizes, build, jobs, mc=True, card=True):
-    """Codes 0 and 15 at every corner and load end, the mismatch samples and the card's resistance."""
+def _runs(root, spec, sizes, build, jobs, card=False):
+    """Codes 0 and 15 at every corner and load end, and with the card's resistance at the middle load."""
     folder = _netlists(sizes, Path(build) / "netlist")
     least, most = (value / 2 for value in spec.filter.load)
     middle = (least + most) / 2
     tasks = [(corner, load, None, 1.0, "sim") for corner in spec.corners for load in (least, most)]
-    typical = next(one for one in spec.corners if one.name == size.TYPICAL)
-    if mc:
-        tasks += [(typical, middle, seed, 1.0, "mc") for seed in range(1, MC_SAMPLES + 1)]
     if card:
         tasks += [(corner, middle, None, models.card_factor(corner.temp, corner.res), "card")
                   for corner in spec.corners]
@@ -849,14 +908,103 @@ def wiring(root, spec, sizes, extracted, build, jobs=None):
                                flat=view == "extracted", sizes=sizes)
 
     found = dict(spice.run_all(one, tasks, jobs))
-    offsets = {}
+    offsets, strengths = {}, {}
     for corner in spec.corners:
         value, begin = strength(found[(corner, "schematic")], unit)
         extracted_run = found[(corner, "extracted")]
         first = value / extracted_run["first_cutoff_hz"] - begin
         last = value / extracted_run["last_cutoff_hz"] - begin - LAST_CODE * unit
         offsets[corner.name] = (first, 1 + (last - first) / (LAST_CODE * unit))
-    return offsets, len(tasks), pair_wiring(text, PAIRS)
+        strengths[corner.name] = value
+    nominal = {corner.name: found[(corner, "extracted")] for corner in spec.corners}
+    samples, count = mismatch(root, spec, sizes, views["extracted"], strengths, build / "samples", jobs, flat=True,
+                              nominal=nominal)
+    return offsets, samples, len(tasks) + count, pair_wiring(text, PAIRS)
+
+
+# The ends of the array cover as many sigmas of the samples' cutoff about the
+# nominal at each sampled corner as the bits allow within a worst residual of
+# RESIDUAL_AIM, at most REACH_SIGMAS; the rest of the 3 % row is left for
+# the search's own reading. A redrawn layout orders its devices anew and so
+# draws other samples under the same seeds; a fresh sigma within three
+# standard errors of a 30-sample sigma of the committed one counts as the same.
+REACH_SIGMAS   = 3.0
+RESIDUAL_AIM   = 0.028
+REACH_ROUNDS   = 6
+MISMATCH_SIGMA = 3 / math.sqrt(2 * (MC_SAMPLES - 1))
+
+
+def widest(items, reaches, target, codes):
+    """(sigmas, (C0, Cu, worst)) of the widest reach that the codes cover within RESIDUAL_AIM.
+
+    items are the corners' strengths, and reaches(count) gives the Spans of
+    the samples at count sigmas. Where even the corners alone miss the aim,
+    the reach is 0 and the plan takes their best placement.
+    """
+    placed = place(items + reaches(REACH_SIGMAS), target, codes)
+    if placed[2] <= RESIDUAL_AIM:
+        return REACH_SIGMAS, placed
+    low, high = 0.0, REACH_SIGMAS
+    best = (low, place(items + reaches(low), target, codes))
+    for _ in range(REACH_ROUNDS):
+        middle = (low + high) / 2
+        placed = place(items + reaches(middle), target, codes)
+        if placed[2] <= RESIDUAL_AIM:
+            low, best = middle, (middle, placed)
+        else:
+            high = middle
+    return best
+
+
+def reach(sigmas, count):
+    """{corner: (least, greatest)} cutoff against the nominal, count sigmas either side."""
+    return {name: (1 - count * sigma, 1 + count * sigma) for name, sigma in sigmas.items()}
+
+
+def deviation(ratios):
+    """Root mean square of the ratios' distance from 1: the samples' sigma about the nominal."""
+    if not ratios or not all(ratio > 0 for ratio in ratios):
+        raise TrimError(f"no sample, or a cutoff ratio that is not positive, among {ratios!r}")
+    return math.sqrt(sum((ratio - 1) ** 2 for ratio in ratios) / len(ratios))
+
+
+def mismatch(root, spec, sizes, netlists, strengths, build, jobs=None, flat=False, nominal=None):
+    """{corner: sigma} of the samples' cutoff about the nominal run's.
+
+    Each sample counts with the mean of its cutoffs at codes 0 and 15. The
+    samples run at the typical corner first, and then at every corner whose
+    strength lies within their reach of the weakest or the strongest,
+    because such a corner can hold the sample that sets an end of the array.
+    nominal gives the runs without mismatch that are already made.
+    """
+    nominal = dict(nominal or {})
+    middle = sum(spec.filter.load) / 4
+
+    def sampled(corners):
+        tasks = [(corner, seed) for corner in corners for seed in range(1, MC_SAMPLES + 1)]
+        tasks += [(corner, None) for corner in corners if corner.name not in nominal]
+
+        def one(task):
+            corner, seed = task
+            return task, run_fixed(root, spec, corner, 2 * middle, Path(build) / f"{corner.name}_{seed or 'nominal'}",
+                                   netlists, seed, flat=flat, sizes=sizes)
+
+        found = dict(spice.run_all(one, tasks, jobs))
+        nominal.update({corner.name: found[(corner, None)] for corner in corners if (corner, None) in found})
+        table = {}
+        for corner in corners:
+            base = nominal[corner.name]
+            ratios = [sum(found[(corner, seed)][key] / base[key] for key in ("first_cutoff_hz", "last_cutoff_hz")) / 2
+                      for seed in range(1, MC_SAMPLES + 1)]
+            table[corner.name] = deviation(ratios)
+        return table, len(tasks)
+
+    typical = next(corner for corner in spec.corners if corner.name == size.TYPICAL)
+    table, count = sampled([typical])
+    low, high = reach(table, REACH_SIGMAS)[typical.name]
+    names = near_ends(strengths, high / low) - {typical.name}
+    more, again = sampled([corner for corner in spec.corners if corner.name in names])
+    return {**table, **more}, count + again
 
 
 # A fresh extraction's wiring must agree with the committed one this closely,
@@ -891,12 +1039,85 @@ def wiring_differences(committed, measured):
     return found
 
 
-def plan(root, spec, sizes, build, jobs=None, wired=None):
+def committed_mismatch(sizes):
+    """Sigma per sampled corner from the committed plan."""
+    table = sizes.get("trim_plan", {}).get("mismatch")
+    if not table:
+        return {}
+    try:
+        found = {name: float(sigma) for name, sigma in table.items()}
+    except (TypeError, ValueError, AttributeError) as error:
+        raise TrimError(f"trim_plan.mismatch in sizes.json is garbled: {error}") from None
+    if any(not sigma > 0 for sigma in found.values()):
+        raise TrimError("trim_plan.mismatch in sizes.json holds a sigma that is not positive")
+    return found
+
+
+def mismatch_differences(committed, measured):
+    """Where a fresh draw of the samples leaves the committed sigmas."""
+    found = []
+    for name in sorted(set(committed) | set(measured)):
+        if name not in committed or name not in measured:
+            found.append(f"samples at {name} are only in the {'committed' if name in committed else 'measured'} plan")
+        elif abs(measured[name] - committed[name]) > MISMATCH_SIGMA * committed[name]:
+            found.append(f"samples' sigma at {name}: committed {100 * committed[name]:.2f} %, "
+                         f"drawn {100 * measured[name]:.2f} %")
+    return found
+
+
+PLACEMENTS = 2
+
+
+def corner_fits(found, array):
+    """Each corner's strength, and its code-0 total less the array's MIM parts and the load, from runs of the array.
+
+    Both are on the nominal unit's scale, and each is the mean over the
+    load ends.
+    """
+    c2_float, unit, _, grounded = array
+    strengths, fixed = {}, {}
+    for task, values in found:
+        if task[4] != "sim":
+            continue
+        value, begin = strength(values, unit)
+        strengths.setdefault(task[0].name, []).append(value)
+        fixed.setdefault(task[0].name, []).append(begin - c2_float - grounded / 2 - task[1])
+    return ({name: sum(values) / len(values) for name, values in strengths.items()},
+            {name: sum(values) / len(values) for name, values in fixed.items()})
+
+
+def sized_array(base, start, step, parasitic, load_mid, widen, codes):
+    """The array's sizes for code-0 total start and step, from the widened first cut, and the grounded part lowered.
+
+    C1's floating part moves with C2's so the node totals keep their ratio.
+    Where C2's floating part would fall under its least size, the grounded
+    part gives way on both nodes and C1's floating part takes up node X's
+    share, so both totals stay. The cells' own capacitance to ground then
+    makes up the common-mode load that the CMFB amplifiers were sized for.
+    """
+    c2_float, unit, c1_float, grounded = base
+    c2_new = start - grounded / 2 - load_mid - parasitic
+    c1_new = c1_float + 2 * (c2_new - c2_float) + 2 * (codes - 1) / 2 * (step - unit) * (widen - 1)
+    lowered = 0.0
+    if c2_new < C2_FLOAT_LEAST:
+        lowered = 2 * (C2_FLOAT_LEAST - c2_new)
+        if lowered >= grounded:
+            raise TrimError(f"the wiring asks {1e15 * lowered:.1f} fF per side off a grounded part of "
+                            f"{1e15 * grounded:.1f} fF")
+        grounded -= lowered
+        c2_new = C2_FLOAT_LEAST
+        c1_new += lowered / 2
+    return array_sizes(c2_new, step, c1_new, grounded), lowered
+
+
+def plan(root, spec, sizes, build, jobs=None, wired=None, samples=None):
     """Array sizes, predicted codes and the figures of the report.
 
     wired gives each corner's (offset, scale) of the drawn array, from
     wiring(); the end codes then cover the filter with the array's wiring
-    as well as without.
+    as well as without. samples gives the sigma of the mismatch samples'
+    cutoff about the nominal at each sampled corner, from mismatch() on the
+    drawn block; without it the samples run on the widened schematic.
     """
     root, build = Path(root), Path(build)
     wired, count = dict(wired or {}), 0
@@ -910,7 +1131,7 @@ def plan(root, spec, sizes, build, jobs=None, wired=None):
     # Q of the first cut over every corner, load end and end code, centred by
     # widening C1; the -3 dB cutoff moves with Q, so the strengths are taken
     # again from the widened array
-    found, first = _runs(root, spec, sizes, build / "first", jobs, mc=False, card=False)
+    found, first = _runs(root, spec, sizes, build / "first", jobs)
     count += first
     measured = [values[f"{end}_q"] for task, values in found for end in ("first", "last")]
     centre = sum(measured) / len(measured)
@@ -919,50 +1140,48 @@ def plan(root, spec, sizes, build, jobs=None, wired=None):
     c1_float += 2 * middle * (widen - 1)
     sizes["gmc_trim_array"] = array_sizes(c2_float, unit, c1_float, grounded)
     c2_float, unit, c1_float, grounded = drawn(sizes)
-    found, again = _runs(root, spec, sizes, build / "widened", jobs)
+    found, again = _runs(root, spec, sizes, build / "widened", jobs, card=True)
     count += again
 
-    # strengths of the widened array
-    sim = [(task, strength(values, unit)) for task, values in found if task[4] == "sim"]
-    strengths = {task[0].name: [] for task, _ in sim}
-    fixed = []
-    for task, (value, start) in sim:
-        strengths[task[0].name].append(value)
-        fixed.append(start - c2_float - grounded / 2 - task[1])
-    corner_strength = {name: sum(values) / len(values) for name, values in strengths.items()}
-    mc = [strength(values, unit)[0] for task, values in found if task[4] == "mc"]
+    # the samples on the widened schematic, unless the drawn block's are given
     card = {task[0].name: strength(values, unit)[0] for task, values in found if task[4] == "card"}
-    parasitic = sum(fixed) / len(fixed)
+    base = (c2_float, unit, c1_float, grounded)
+    drawn_samples = samples is not None
+    if samples is None:
+        samples, again = mismatch(root, spec, sizes, _netlists(sizes, build / "samples" / "netlist"),
+                                  {task[0].name: strength(values, unit)[0] for task, values in found if task[4] == "sim"},
+                                  build / "samples" / "runs", jobs)
+        count += again
 
-    # end codes for the specification's bits, then the parts that give them;
-    # C1's floating part moves with C2's so the node totals keep their ratio
-    if wired:
-        items = [(corner_strength[name], *wired[name]) for name in wired]
-        items += [(value, *wired[size.TYPICAL]) for value in mc]
-    else:
-        items = list(corner_strength.values()) + mc
-    start, step, worst = place(items, target, codes)
+    # The end codes for the specification's bits over the widest reach of the
+    # samples that they cover, then the parts that give them. The placement
+    # is made twice, the second time on the runs of the first array, because
+    # the MIMs of different sizes and the parts that are no MIM follow the
+    # corners apart, so each corner's code-0 total depends a little on the
+    # array.
+    for placement in range(1, PLACEMENTS + 1):
+        array = drawn(sizes)
+        corner_strength, fixed = corner_fits(found, array)
+        parasitic = sum(fixed.values()) / len(fixed)
+
+        def wiring_of(name):
+            offset, scale = wired.get(name, (0.0, 1.0))
+            return offset + fixed[name] - parasitic, scale
+
+        def reaches(count):
+            return [Span(low * corner_strength[name], high * corner_strength[name], *wiring_of(name))
+                    for name, (low, high) in reach(samples, count).items()]
+
+        items = [(value, *wiring_of(name)) for name, value in corner_strength.items()]
+        sigmas, (start, step, worst) = widest(items, reaches, target, codes)
+        sizes["gmc_trim_array"], lowered = sized_array(base, start, step, parasitic, load_mid, widen, codes)
+        found, more = _runs(root, spec, sizes, build / f"placed_{placement}", jobs)
+        count += more
     off = parasitic - p_y
-    c2_new = start - grounded / 2 - load_mid - parasitic
-    c1_new = c1_float + 2 * (c2_new - c2_float) + 2 * (codes - 1) / 2 * (step - unit) * (widen - 1)
+    c2_new, _, c1_new, grounded = drawn(sizes)
 
-    # Where the wiring leaves C2's floating part too small, the grounded part
-    # gives way on both nodes and C1's floating part takes up node X's share,
-    # so both totals stay. The cells' own capacitance to ground then makes up
-    # the common-mode load that the CMFB amplifiers were sized for.
-    lowered = 0.0
-    if c2_new < C2_FLOAT_LEAST:
-        lowered = 2 * (C2_FLOAT_LEAST - c2_new)
-        if lowered >= grounded:
-            raise TrimError(f"the wiring asks {1e15 * lowered:.1f} fF per side off a grounded part of "
-                            f"{1e15 * grounded:.1f} fF")
-        grounded -= lowered
-        c2_new = C2_FLOAT_LEAST
-        c1_new += lowered / 2
-    sizes["gmc_trim_array"] = array_sizes(c2_new, step, c1_new, grounded)
-
-    # the sized array again, for the codes and Q it gives
-    checked, more = _runs(root, spec, sizes, build / "final", jobs, mc=False, card=False)
+    # the codes and Q of the sized array
+    checked = found
     _, unit_new, _, _ = drawn(sizes)
     predicted, quality, ends, fits, predicted_wired = {}, [], {}, [], {}
     for task, values in checked:
@@ -982,6 +1201,21 @@ def plan(root, spec, sizes, build, jobs=None, wired=None):
         fits = [(value, begin + wired[name][0], wired[name][1])
                 for name, (value, begin) in zip(ends, fits)]
     reset, untrimmed = reset_code(fits, unit_new, target, codes)
+
+    # the codes and cutoffs over each sampled corner's reach, by its fit and wired where the plan has the wiring
+    begins = {name: sum(pair[1] for pair in pairs) / len(pairs) for name, pairs in ends.items()}
+    predicted_samples = {}
+    for name, span in reach(samples, sigmas).items():
+        value = sum(pair[0] for pair in ends[name]) / len(ends[name])
+        offset, scale = wired.get(name, (0.0, 1.0))
+        begin, step_wired = begins[name] + offset, scale * unit_new
+        found = []
+        for point in span_points(span[0] * value, span[1] * value, begin, step_wired, target, codes):
+            cutoffs = {code: point / (begin + code * step_wired) for code in range(codes)}
+            least = min(abs(cutoff / target - 1) for cutoff in cutoffs.values())
+            # at a crossing both neighbouring codes are best
+            found += [(code, cutoff) for code, cutoff in cutoffs.items() if abs(cutoff / target - 1) <= least + 1e-9]
+        predicted_samples[name] = found
 
     # the gates' resistance, the Q it costs at the last code, and the
     # common-mode loops at both end codes
@@ -1017,25 +1251,28 @@ def plan(root, spec, sizes, build, jobs=None, wired=None):
     more += len(tasks)
 
     sizes["trim_plan"] = {"origin": "predicted codes of akitune plan at the middle ADC load, and the cutoff "
-                                    "each gives by the fitted strength; reset is the code held before a search",
+                                    "each gives by the fitted strength; reset is the code held before a search; "
+                                    "mismatch is the sigma of the mismatch samples' cutoff about the nominal run "
+                                    "at each sampled corner",
                           "reset": reset,
                           "wiring": {name: [round(1e15 * offset, 2), round(scale, 5)]
                                      for name, (offset, scale) in wired.items()},
+                          "mismatch": {name: round(sigma, 6) for name, sigma in samples.items()},
                           "code": {name: code for name, (code, _) in predicted.items()},
                           "cutoff_hz": {name: round(cutoff, 1) for name, (_, cutoff) in predicted.items()}}
     simulated = list(corner_strength.values())
     cards = list(card.values())
     return sizes, {
         "p_x": p_x, "p_y": p_y, "parasitic": parasitic, "off": off, "runs": count + more,
-        "strengths": corner_strength, "mc": mc, "card": card, "start": start, "step": step, "worst": worst,
-        "spread": max(simulated) / min(simulated), "spread_mc": max(mc) / min(mc),
+        "strengths": corner_strength, "mismatch": samples, "sigmas": sigmas, "card": card, "start": start, "step": step, "worst": worst,
+        "spread": max(simulated) / min(simulated),
         "spread_card": max(cards) / min(cards),
         "bits": bit_table(simulated, target), "bits_card": bit_table(cards, target),
         "predicted": predicted, "quality": quality, "target": target, "reset": reset, "untrimmed": untrimmed,
         "wiring": wired, "predicted_wired": predicted_wired, "lowered": lowered,
         "c2_float": c2_new, "c1_float": c1_new, "unit": step, "grounded": grounded, "q_first": centre,
         "switch": switch, "loops": loops, "middle_load": middle_load, "unit_drawn": unit_new,
-        "begins": {name: sum(pair[1] for pair in pairs) / len(pairs) for name, pairs in ends.items()}}
+        "begins": begins, "samples": predicted_samples, "drawn_samples": drawn_samples}
 
 
 # ----------------------------------------------------------------------------
@@ -1048,11 +1285,11 @@ def render(spec, sizes, figures):
     target = figures["target"]
     lines = ["# gmc_lpf trim plan", "",
              "Generated by `akitune plan` from `specs/gmc_lpf.toml` and `design/gmc_lpf/sizes.json`; do not",
-             f"edit. The figures come from {figures['runs']} ngspice runs on the schematic netlists: the whole",
-             "filter at codes 0 and 15 at every corner and both ends of the ADC load, over 30 mismatch samples",
-             "at tt_27 and with the model card's resistance, the transmission gate and the common-mode loops",
-             "at every corner, and, where the plan has the block's wiring, every corner from the schematics",
-             "and from the extraction of the whole top.", "",
+             f"edit. The figures come from {figures['runs']} ngspice runs: the whole filter on the schematic netlists",
+             "at codes 0 and 15 at every corner and both ends of the ADC load and with the model card's",
+             "resistance, the transmission gate and the common-mode loops at every corner, the mismatch",
+             "samples of section 3.1, and, where the plan has the block's wiring, every corner from the",
+             "schematics and from the extraction of the whole top.", "",
              "## 1. Design", "",
              f"Node Y carries C2 and node X carries C1. Both are a floating part between the sides, split in",
              f"two halves of opposite plate orientation, a grounded part of {1e12 * figures['grounded']:.2f} pF on every",
@@ -1076,8 +1313,7 @@ def render(spec, sizes, figures):
              f"| switch | nfet_01v8 and pfet_01v8 {table['switch_n']['w']:g}/{table['switch_n']['l']:g} um for each MIM of a unit | |", "",
              "## 2. Spread", "",
              f"The filter's strength A (f = A / (C0 + n Cu), from the cutoffs at codes 0 and 15) spreads over",
-             f"the nine corners by S = {figures['spread']:.3f} as the kit's models simulate, by",
-             f"{figures['spread_mc']:.3f} over the 30 mismatch samples at tt_27, and by {figures['spread_card']:.3f} with every",
+             f"the nine corners by S = {figures['spread']:.3f} as the kit's models simulate, and by {figures['spread_card']:.3f} with every",
              "`res_xhigh_po` scaled by the model card's temperature coefficient, which ngspice leaves out.", "",
              "The worst residual after the best code against the bit count is listed in the table below, at",
              "the nine corners and for a continuous spread of the same width.", "",
@@ -1093,7 +1329,7 @@ def render(spec, sizes, figures):
               "a continuous spread, so +-3 % after trim holds at 4 bits only as the kit's models simulate.", "",
               "## 3. Codes", "",
               f"The end codes are placed for {'the block as drawn, from the extraction of the whole top, at ' if figures['wiring'] else ''}the nine",
-              f"corners and the mismatch samples together (worst residual {100 * figures['worst']:.2f} %). The code that",
+              f"corners and the mismatch samples of section 3.1 together (worst residual {100 * figures['worst']:.2f} %). The code that",
               "the plan predicts at the middle load on the schematic, and the cutoff it gives by the fitted",
               "A and C0, are listed in the table below. The benches' search finds its own code, and",
               "`akitune compare` puts the two side by side.", "",
@@ -1119,6 +1355,22 @@ def render(spec, sizes, figures):
                       "common-mode load that the CMFB amplifiers were sized for.", ""]
     else:
         lines += ["The plan was made without an extraction of the block, so its wiring is not covered.", ""]
+    lines += ["### 3.1 Mismatch samples", "",
+              f"The {MC_SAMPLES} mismatch samples run at {size.TYPICAL} on {'the extraction of the whole top' if figures['drawn_samples'] else 'the schematics'}, and then at every",
+              "corner whose strength lies within their reach of the weakest or the strongest corner, because",
+              "such a corner can hold the sample that sets an end of the array. The same seeds draw other",
+              "samples whenever a netlist orders its devices anew, so the ends cover a number of sigmas of",
+              "each corner's samples about the nominal rather than the samples themselves: the most that",
+              f"{spec.filter.bits} bits cover with a worst residual of {100 * RESIDUAL_AIM:g} %, up to {REACH_SIGMAS:g}. That is {figures['sigmas']:.2f} sigmas here.",
+              "The sigma of the samples' cutoff, and the codes and cutoffs that the plan predicts over that",
+              f"reach{' with the wiring' if figures['wiring'] else ''}, are listed in the table below.", "",
+              "| corner | sigma | codes | least cutoff (kHz) | greatest cutoff (kHz) |", "|---|---|---|---|---|"]
+    for name, found in figures["samples"].items():
+        codes_found = [code for code, _ in found]
+        cutoffs = [cutoff for _, cutoff in found]
+        lines.append(f"| {name} | {100 * figures['mismatch'][name]:.2f} % | {min(codes_found)} to {max(codes_found)} | "
+                     f"{min(cutoffs) / 1e3:.1f} | {max(cutoffs) / 1e3:.1f} |")
+    lines.append("")
     step, residual = trim_quality(figures)
     lines += ["The trim step and the worst residual of this plan stand beside the previous plan's in the table",
               "below. The previous plan covered the cells both with and without their wiring, and its",

@@ -15,7 +15,7 @@
 .include ../netlist/gmc_vcm.spice
 .include ../netlist/gmc_trim_array.spice
 
-.param ramp=0 code=8 cload=0.75p
+.param ramp=0 code=7 cload=0.75p
 .param tramp={ternary_fcn(ramp > 0.5, 1m, 10u)}
 
 * ramped supply, trim code and ADC load

@@ -8,8 +8,8 @@ gmc_lpf design review table
 The tables below carry every finding of the reviews of the plan: the first review, the second
 review (cases from reading the plan and the specification), the review of the changed plan and
 its probes, the review of the cell plan for the bias, reference and common-mode feedback cells,
-the review of the plan for the whole layout and the block's benches, and the review of the cell
-plan for the differential trim array and the top. Each row gives the failing case, its severity, the fix or the reason for none, and the
+the review of the plan for the whole layout and the block's benches, the review of the cell
+plan for the differential trim array and the top, and a finding after sign-off. Each row gives the failing case, its severity, the fix or the reason for none, and the
 test, row or run that covers it. A cover that belongs to a part not built yet names that part,
 and the row stands in ``signoff/pending`` under the key given. Figures come from ``signoff run
 signoff/gmc_lpf.toml`` on the extracted netlist unless the row names another run.
@@ -497,3 +497,23 @@ runs of its own decks. Its findings (R1 to R6) are listed in the table below.
 The reviewer also found sound the switch table at 1.8 V, the MIM capacitances, the off state of a
 unit (1.6 to 1.7 fF), the floating plate node at 125 C and at power-up, the common-mode load
 against the code, and the coverage of the codes by arithmetic.
+
+8. Finding after sign-off
+=========================
+
+The finding is listed in the table below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 20 8 30 38
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Cover
+   * - S1
+     - ff_m40 sample 22 found no code left (1.0377 MHz).
+     - minor
+     - The plan covers the drawn block's samples at the end corners.
+     - Rows ``cutoff_corners_mc``, ``q_corners_mc`` and ``gain_corners_mc``.

@@ -294,6 +294,29 @@ def test_place_covers_a_wiring_offset(order):
     assert worst < 0.03
 
 
+@pytest.mark.parametrize("value", [0.7e-6, 1.0e-6, 1.234e-6, 1.5e-6, 1.9e-6, 2.6e-6, 3.0e-6])
+def test_best_code_equals_every_code_tried(value):
+    # below code 0, between codes, on a code and past the last code
+    start, unit = 1.0e-12, 0.1e-12
+    tried = min(abs(value / (start + code * unit) / TARGET - 1) for code in range(16))
+    assert trim.residual([value], start, unit, TARGET, 16) == pytest.approx(tried, rel=1e-12)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_near_ends_takes_the_corners_within_the_spread(order):
+    strengths = dict([("ss", 1.40e-6), ("ss_hot", 1.45e-6), ("tt", 1.89e-6), ("ff_cold", 2.42e-6), ("ff", 2.58e-6)][::order])
+    # 1.45 lies 3.6 % over the weakest and 2.42 lies 6.6 % under the strongest
+    assert trim.near_ends(strengths, 1.067) == {"ss", "ss_hot", "ff_cold", "ff"}
+    assert trim.near_ends(strengths, 1.065) == {"ss", "ss_hot", "ff"}
+    assert trim.near_ends(strengths, 1.0) == {"ss", "ff"}
+
+
+@pytest.mark.parametrize("strengths, spread", [({}, 1.1), ({"tt": 1e-6}, 0.9)])
+def test_near_ends_without_corners_or_with_a_garbled_spread_fails(strengths, spread):
+    with pytest.raises(trim.TrimError, match="array's ends"):
+        trim.near_ends(strengths, spread)
+
+
 def test_residual_counts_the_offset():
     # by hand: 1e-6 / (0.8e-12 + 0.2e-12) = 1 MHz at code 0
     assert trim.residual([(1e-6, 0.2e-12, 1.0)], 0.8e-12, 0.1e-12, TARGET, 16) == pytest.approx(0, abs=1e-12)
@@ -354,6 +377,133 @@ def test_garbled_committed_wiring_fails(table):
 def test_committed_wiring_reads_femtofarads():
     assert trim.committed_wiring({"trim_plan": {"wiring": {"tt_27": [186.8, 0.852]}}}) == \
         {"tt_27": (pytest.approx(186.8e-15), 0.852)}
+
+
+# ----------------------------------------------------------------------------
+# Mismatch reach
+# ----------------------------------------------------------------------------
+
+@pytest.mark.parametrize("low, high", [(0.9e-6, 1.1e-6), (1.12e-6, 1.55e-6), (0.5e-6, 0.8e-6), (2.3e-6, 2.9e-6)])
+def test_span_worst_equals_a_dense_sweep(low, high):
+    # inside the codes, across several crossings, below code 0 and past code 15
+    start, unit = 1.0e-12, 0.1e-12
+    dense = max(trim.residual([low + (high - low) * index / 4000], start, unit, TARGET, 16) for index in range(4001))
+    worst = trim.residual([trim.Span(low, high)], start, unit, TARGET, 16)
+    # the sweep can only fall short of a sharp peak, by about its own step
+    assert dense - 1e-12 <= worst <= dense + 2 * (high - low) / 4000 / low
+
+
+def test_a_span_peaks_where_two_codes_miss_alike():
+    # by hand: codes 2 and 3 give 1.2 and 1.3 pF, so the error peaks at
+    # A = 2 / (1/1.2 + 1/1.3) pF x 1 MHz = 1.248 uS, 4.0 % from either code
+    start, unit = 1.0e-12, 0.1e-12
+    peak = 2 / (1 / 1.2e-12 + 1 / 1.3e-12) * TARGET
+    assert peak in trim.span_points(1.21e-6, 1.29e-6, start, unit, TARGET, 16)
+    assert trim.residual([trim.Span(1.21e-6, 1.29e-6)], start, unit, TARGET, 16) == pytest.approx(0.04, abs=1e-9)
+
+
+def _reach_plan(sigma):
+    # three corners whose samples reach sigma either side
+    strengths = {"ss": 1.40e-6, "tt": 1.89e-6, "ff": 2.58e-6}
+    sigmas = {name: sigma for name in strengths}
+    items = list(strengths.values())
+
+    def reaches(count):
+        return [trim.Span(low * strengths[name], high * strengths[name])
+                for name, (low, high) in trim.reach(sigmas, count).items()]
+
+    return trim.widest(items, reaches, TARGET, 16), reaches
+
+
+def test_widest_takes_the_whole_reach_where_it_fits():
+    (sigmas, (_, _, worst)), _ = _reach_plan(0.002)
+    assert sigmas == trim.REACH_SIGMAS
+    assert worst <= trim.RESIDUAL_AIM
+
+
+def test_widest_stops_just_inside_the_aim():
+    (sigmas, (_, _, worst)), reaches = _reach_plan(0.03)
+    assert 0 < sigmas < trim.REACH_SIGMAS
+    assert worst <= trim.RESIDUAL_AIM
+    # a reach one bisection step wider no longer fits
+    wider = sigmas + trim.REACH_SIGMAS / 2 ** trim.REACH_ROUNDS
+    assert trim.place([1.40e-6, 1.89e-6, 2.58e-6] + reaches(wider), TARGET, 16)[2] > trim.RESIDUAL_AIM
+
+
+def test_widest_without_room_keeps_the_corners_alone():
+    # a spread of 2.4 leaves more than the aim at the corners themselves
+    sigmas, (_, _, worst) = trim.widest([trim.Span(1.0e-6, 2.4e-6)], lambda count: [], TARGET, 16)
+    assert sigmas == 0 and worst > trim.RESIDUAL_AIM
+
+
+def test_reach_takes_the_sigmas_either_side():
+    assert trim.reach({"ss_m40": 0.02}, 2.5) == {"ss_m40": (pytest.approx(0.95), pytest.approx(1.05))}
+
+
+def test_deviation_by_hand():
+    # by hand: deviations -3, +1, +2 and 0 % give sqrt(14 / 4) = 1.8708 %
+    assert trim.deviation([0.97, 1.01, 1.02, 1.0]) == pytest.approx(0.018708, rel=1e-4)
+    # about the nominal, not the mean: four samples 2 % high give 2 %
+    assert trim.deviation([1.02] * 4) == pytest.approx(0.02)
+
+
+@pytest.mark.parametrize("ratios", [[], [1.01, 0.0], [1.0, -0.99]])
+def test_deviation_of_no_sample_or_a_garbled_ratio_fails(ratios):
+    with pytest.raises(trim.TrimError, match="sample"):
+        trim.deviation(ratios)
+
+
+def test_mismatch_just_inside_passes_and_just_past_fails():
+    committed = {"ss_m40": 0.024}
+    for factor in (1 + 0.99 * trim.MISMATCH_SIGMA, 1 - 0.99 * trim.MISMATCH_SIGMA):
+        assert trim.mismatch_differences(committed, {"ss_m40": 0.024 * factor}) == []
+    for factor in (1 + 1.01 * trim.MISMATCH_SIGMA, 1 - 1.01 * trim.MISMATCH_SIGMA):
+        assert len(trim.mismatch_differences(committed, {"ss_m40": 0.024 * factor})) == 1
+
+
+def test_mismatch_of_a_missing_corner_fails():
+    assert trim.mismatch_differences({"ss_m40": 0.024}, {}) != []
+    assert trim.mismatch_differences({}, {"ff_m40": 0.022}) != []
+
+
+@pytest.mark.parametrize("table", [{"ss_m40": "wide"}, {"ss_m40": [0.02]}, {"ss_m40": -0.02}, ["ss_m40"]])
+def test_garbled_committed_mismatch_fails(table):
+    with pytest.raises(trim.TrimError, match="mismatch"):
+        trim.committed_mismatch({"trim_plan": {"mismatch": table}})
+
+
+def test_committed_mismatch_stands_in_sizes():
+    found = trim.committed_mismatch(netlist.load(SIZES))
+    assert {"tt_27", "ss_m40", "ff_m40"} <= set(found)
+    assert all(0.005 < sigma < 0.05 for sigma in found.values())
+
+
+def test_corner_fits_average_the_load_ends():
+    # by hand: f = A / (C0 + n Cu) at codes 0 and 15, two loads at one corner
+    corner = SimpleNamespace(name="ss_m40")
+    cu, array = 70e-15, (40e-15, 70e-15, 1.9e-12, 1.2e-12)
+    runs = []
+    for load, a, c0 in ((0.25e-12, 1.40e-6, 1.30e-12), (0.5e-12, 1.42e-6, 1.56e-12)):
+        values = {"first_cutoff_hz": a / c0, "last_cutoff_hz": a / (c0 + 15 * cu)}
+        runs.append(((corner, load, None, 1.0, "sim"), values))
+    runs.append(((corner, 0.375e-12, None, 0.8, "card"), {"first_cutoff_hz": 2e6, "last_cutoff_hz": 1e6}))
+    strengths, fixed = trim.corner_fits(runs, array)
+    assert strengths == {"ss_m40": pytest.approx(1.41e-6)}
+    # the code-0 total less C2's floating part, half the grounded part and the load
+    assert fixed == {"ss_m40": pytest.approx(((1.30e-12 - 0.25e-12) + (1.56e-12 - 0.5e-12)) / 2 - 40e-15 - 0.6e-12)}
+
+
+def test_sized_array_lowers_the_grounded_part_to_keep_both_totals():
+    base = (50e-15, 70e-15, 1.9e-12, 1.2e-12)
+    # by hand: 1.2 pF / 2 + 0.375 + 0.27 pF leave 20 fF for C2's floating part
+    table, lowered = trim.sized_array(base, 1.265e-12, 75e-15, 0.27e-12, 0.375e-12, 1.0, 16)
+    assert lowered == pytest.approx(2 * (trim.C2_FLOAT_LEAST - 20e-15))
+    c2_float, _, c1_float, grounded = trim.drawn({"gmc_trim_array": table})
+    assert c2_float == pytest.approx(trim.C2_FLOAT_LEAST, rel=0.01)
+    assert grounded == pytest.approx(1.2e-12 - lowered, rel=0.01)
+    # node Y's total stays; node X keeps twice it
+    assert c2_float + grounded / 2 == pytest.approx(20e-15 + 0.6e-12, rel=0.01)
+    assert c1_float + grounded / 2 == pytest.approx(1.9e-12 + 2 * (20e-15 - 50e-15) + 0.6e-12, rel=0.01)
 
 
 @pytest.mark.parametrize("order", [1, -1])

@@ -84,19 +84,24 @@ command exits 1 when the two disagree. A crash, an unreadable value or a missing
 ## 5. Trim plan and the filter's benches
 
 `akitune plan` runs the whole filter with its capacitors fixed at codes 0 and 15, at nine corners
-and both ends of the ADC load, over 30 fixed-seed mismatch samples at tt_27, and at every corner
-with the model card's `res_xhigh_po` coefficient. With `--extracted build/extracted` it also runs
-every corner from the schematics and from the flat extraction of the whole top
-(`build/extracted/gmc_lpf.spice`, written by `signoff extract`), and takes the block's wiring
-offset and unit scale from the pair. It also measures the transmission gate of a unit, the Q
-that the gates cost at code 15, and the common-mode loops at codes 0 and 15. That is about 190
-ngspice runs, under a minute on 8 cores. From the cutoff spread it sizes the unit, the floating
-and grounded parts of both arrays and the reset code, so that the codes cover the block as drawn.
+and both ends of the ADC load, and at every corner with the model card's `res_xhigh_po`
+coefficient. With `--extracted build/extracted` it also runs every corner from the schematics and
+from the flat extraction of the whole top (`build/extracted/gmc_lpf.spice`, written by `signoff
+extract`), and takes the block's wiring offset and unit scale from the pair. It runs 30
+fixed-seed mismatch samples on the extraction at tt_27 and at every corner near an end of the
+array (the ss and ff corners), and takes the sigma of their cutoff at each. It also measures the
+transmission gate of a unit, the Q that the gates cost at code 15, and the common-mode loops at
+codes 0 and 15. That is about 390 ngspice runs, under three minutes on 8 cores. From the cutoff
+spread it sizes the unit, the floating and grounded parts of both arrays and the reset code, so
+that the codes cover the block as drawn and as many sigmas of the samples at the end corners as
+the 4 bits allow with a worst residual of 2.8 % (2.86 sigmas today).
 It predicts each corner's code and writes them into `sizes.json` and `design/gmc_lpf/trim.md`.
 Because the wiring follows the sizes, `make plan` is repeated, with the layouts drawn again in
 between, until `make check-plan` passes. The check plans again from the committed wiring and
-fails when the array, the codes or the ac deck differ, or when a fresh extraction moves the
-wiring by more than 5 % (0.01 in the unit scale).
+sigmas and fails when the array, the codes or the ac deck differ, or when a fresh extraction moves the
+wiring by more than 5 % (0.01 in the unit scale) or draws samples whose sigma leaves the committed
+one by more than three standard errors (39 %). A redrawn layout orders its devices anew and so
+draws other samples under the same seeds.
 
 `benches/ac.sp` measures the cutoff at the reset code, then searches the code by successive
 approximation in one ngspice control loop (at most five AC runs, so a Monte Carlo sample keeps its
@@ -119,10 +124,12 @@ and to the outputs' common mode, both inverted. `benches/powerup.sp` is the one 
 from 0 V: it ramps vdd in 10 us or 1 ms and reads, 10 us after the ramp, the largest distance of
 an output or a side of node X from `vcm` and the bias core's current. Every other deck starts
 from a nodeset on every net of the block, written by `akitune plan` from the netlists, and the
-first operating point's solution becomes the start of every later reset of the search. Newton's
-iteration then converges without gmin stepping at every corner but ff_m40, where gmin stepping
-settles on the same state; from a start far off it once found states below ground at the
-crossings. `make check-plan` fails when a net of the extraction has no nodeset.
+first operating point's solution becomes the start of every later reset of the search. The trim
+units' plates and the bits' inverter outputs start from the code instead: an on plate at the side
+that its gate joins it to, an off plate at ground. Newton's iteration then converges without gmin
+stepping at every corner and sample, and gmin stepping runs only where a held run changes the
+temperature; from a start far off it can settle on states below ground or at vdd, which read a
+wrong cutoff or none. `make check-plan` fails when a net of the extraction has no nodeset.
 `akitune compare` puts the noise by hand beside the noise bench, and the THD of the project's DFT
 beside ngspice's `fourier` and beside the hand estimate of `akitune.distortion` (the degenerated
 pair's third harmonic in moderate inversion, times the biquad's cancellation at a tenth of the

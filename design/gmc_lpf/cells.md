@@ -112,19 +112,18 @@ high common-mode resistance, and the second pole lies at `vcmfb`, g_m of the rep
 capacitance of four load sides and the replica (about 1.3 pF). Without degeneration the
 unity-gain frequency lies a few times above the second pole for any current, because both scale
 together. Each pair is therefore degenerated between its split tails by 49 kOhm, sized by hand
-for 70 degrees at the least load, and 66.2 degrees was simulated at ff_m40 (node X, code 0, `signoff
-sim signoff/gmc_lpf.toml cmfb` on the extracted cells).
+for 70 degrees at the least load, and 65.8 degrees was simulated at ff_m40 (node X, code 0, `signoff
+run signoff/gmc_lpf.toml` on the extracted cells).
 
-The common-mode load of a node runs from the grounded part of its fixed capacitors at code 0 to
-that part plus the grounded switched units at code 15. The plan's first cut has C2 = 2 pF and
-C1 = 4 pF differential and a grounded unit of 147 fF per side on C2's array (294 fF on C1's), and
-the grounded part of each fixed capacitor is 1.2 pF per side. The cases of the `cmfb` bench are
-listed in the table below.
+The common-mode load of a node is the grounded part of its fixed capacitors, 1.17 pF per side as
+drawn, with the cells' own capacitance, and on node Y the ADC load. The switched units are
+differential and carry no common-mode current, so the load stays at every code. The cases of the
+`cmfb` bench are listed in the table below.
 
 | case    | node X (C1), per side       | node Y (C2), per side                  |
 |---------|-----------------------------|----------------------------------------|
-| code 0  | 1.2 pF                      | 1.2 pF + load (0.5 or 1 pF)            |
-| code 15 | 1.2 pF + 4.41 pF            | 1.2 pF + 2.21 pF + load (0.5 or 1 pF)  |
+| code 0  | 1.17 pF                     | 1.17 pF + load (0.5 or 1 pF)           |
+| code 15 | 1.17 pF                     | 1.17 pF + load (0.5 or 1 pF)           |
 
 The loop is broken at the amplifier's sense gates, where 1 TH closes it at DC and the test signal
 enters through 1 F. The second cell of the node is wired as the damping cell through 1 TH, so the
@@ -163,5 +162,5 @@ which keeps each tail's centroid at the row's centre.
 
 The block's current at tt_27 is four transconductors at 10.9 uA, two amplifiers at 15.8 uA, the
 bias at 8.6 uA and the reference at 3.0 uA (sizing report, section 2), 85.5 uA on the extracted
-block. At ff_125 it is 136.9 uA, and 178.2 uA with every `res_xhigh_po` scaled to 0.80, the model
+block. At ff_125 it is 137.2 uA, and 178.5 uA with every `res_xhigh_po` scaled to 0.80, the model
 card's value at 125 C (`op` and `op_card` benches of `signoff run signoff/gmc_lpf.toml`).

@@ -53,64 +53,65 @@ the slow and fast transistors with the passive corners that move the cutoff the 
 
 | corner | cutoff (MHz) | Q     | gain at 10 kHz (dB) | THD (%) | supply (uA) |
 |--------|--------------|-------|---------------------|---------|-------------|
-| tt_27  | 1.0125       | 0.712 | -0.060              | 0.111   | 85.5        |
-| tt_m40 | 1.0082       | 0.712 | -0.061              | 0.192   | 68.4        |
-| tt_125 | 1.0146       | 0.710 | -0.063              | 0.059   | 113.3       |
-| ss_m40 | 1.0230       | 0.699 | -0.061              | 0.205   | 58.2        |
-| ss_27  | 0.9799       | 0.697 | -0.060              | 0.125   | 72.8        |
-| ss_125 | 0.9836       | 0.696 | -0.062              | 0.066   | 96.5        |
-| ff_m40 | 0.9955       | 0.721 | -0.061              | 0.174   | 82.8        |
-| ff_27  | 0.9966       | 0.721 | -0.060              | 0.101   | 103.3       |
-| ff_125 | 0.9962       | 0.720 | -0.065              | 0.054   | 136.9       |
+| tt_27  | 1.0054       | 0.711 | -0.060              | 0.112   | 85.5        |
+| tt_m40 | 1.0010       | 0.711 | -0.061              | 0.193   | 68.4        |
+| tt_125 | 1.0076       | 0.710 | -0.063              | 0.059   | 113.3       |
+| ss_m40 | 0.9871       | 0.698 | -0.061              | 0.213   | 58.2        |
+| ss_27  | 0.9936       | 0.697 | -0.060              | 0.123   | 72.8        |
+| ss_125 | 0.9974       | 0.695 | -0.062              | 0.065   | 96.5        |
+| ff_m40 | 0.9988       | 0.721 | -0.061              | 0.174   | 82.8        |
+| ff_27  | 1.0000       | 0.721 | -0.060              | 0.101   | 103.3       |
+| ff_125 | 0.9996       | 0.720 | -0.065              | 0.053   | 137.2       |
 
 The ranges over the other cases are listed in the table below, beside their limits.
 
-| quantity                | both load and input ends | 30 samples at tt_27  | limit            |
-|-------------------------|--------------------------|----------------------|------------------|
-| cutoff (-3 dB)          | 0.9760 to 1.0239 MHz     | 0.9828 to 1.0156 MHz | 0.97 to 1.03 MHz |
-| Q                       | 0.669 to 0.740           | 0.700 to 0.724       | 0.6363 to 0.7777 |
-| passband gain at 10 kHz | -0.202 to +0.029 dB      | -0.204 to +0.075 dB  | -0.5 to +0.5 dB  |
-| THD                     | 0.054 to 0.214 %         | 0.088 to 0.187 %     | at most 1 %      |
-| headroom of the devices | 65.5 mV least            |                      | at least 50 mV   |
+| quantity                | both load and input ends | 30 samples at tt_27  | 30 samples at the other corners | limit            |
+|-------------------------|--------------------------|----------------------|---------------------------------|------------------|
+| cutoff (-3 dB)          | 0.9831 to 1.0071 MHz     | 0.9845 to 1.0193 MHz | 0.9705 to 1.0269 MHz            | 0.97 to 1.03 MHz |
+| Q                       | 0.668 to 0.741           | 0.698 to 0.721       | 0.682 to 0.733                  | 0.6363 to 0.7777 |
+| passband gain at 10 kHz | -0.202 to +0.029 dB      | -0.198 to +0.029 dB  | -0.207 to +0.030 dB             | -0.5 to +0.5 dB  |
+| THD                     | 0.053 to 0.222 %         | 0.095 to 0.179 %     | not run                         | at most 1 %      |
+| headroom of the devices | 65.5 mV least            |                      |                                 | at least 50 mV   |
 
 The load ends are 0.5 and 1 pF per side and the input ends 0.9 and 1.25 V, at every corner for
 cutoff, Q and gain and at tt_27, ss_m40 and ff_125 for THD. The headroom is the least VDS - VDSAT
 of every conducting device but the bias core's start-up and the trim bits' inverters, at both
 input ends (ss_m40 at 1.25 V). Each Monte Carlo sample is trimmed by its own search. The worst
-samples are sample 4 for the cutoff (0.9828 MHz) and sample 7 for THD (0.187 %).
+samples are sample 6 for the cutoff at tt_27 (0.9845 MHz), sample 23 at ss_m40 over the other
+corners (0.9705 MHz, at code 0), and sample 11 for THD (0.179 %).
 
 The trim codes are planned for the block as drawn, with the wiring of the extraction. On the
-schematic netlists, without that wiring, the same search gives 0.9816 to 1.0768 MHz, and the ff
+schematic netlists, without that wiring, the same search gives 0.9762 to 1.0450 MHz, and the ff
 corners stand above the limit (`signoff sim signoff/gmc_lpf.toml ac --schematic`). Q on the
-schematic is 0.686 to 0.718 and the supply current 58.2 to 136.9 uA.
+schematic is 0.686 to 0.716 and the supply current 58.2 to 137.2 uA.
 
 ## 5. Distortion, noise and supply rejection
 
 THD is read at 200 mVpp differential and 100 kHz, from the operating point, over the last of three
-periods of a 20 ns step, up to the fifth harmonic. Almost all of it is the third harmonic (0.1109 %
-of the 0.1110 % at tt_27), which rises as the square of the amplitude. The THD against the input
+periods of a 20 ns step, up to the fifth harmonic. Almost all of it is the third harmonic (0.1117 %
+of the 0.1118 % at tt_27), which rises as the square of the amplitude. The THD against the input
 amplitude at tt_27 on the extraction is listed in the table below, one ngspice run each of the
 sign-off run's `tran` deck at tt_27 with its amplitude changed.
 
 | input (mVpp differential) | 200   | 400   | 460   | 480   | 500   | 520   | 600   | 800   |
 |---------------------------|-------|-------|-------|-------|-------|-------|-------|-------|
-| THD (%)                   | 0.111 | 0.553 | 0.815 | 0.925 | 1.050 | 1.193 | 2.006 | 7.269 |
+| THD (%)                   | 0.112 | 0.557 | 0.821 | 0.932 | 1.058 | 1.201 | 2.020 | 7.298 |
 
-THD reaches 1 % at 492 mVpp. Three readings of the THD at tt_27 are compared by `akitune compare`: the project's DFT over exactly one
-period gives 0.1105 % on the schematic, ngspice's `fourier` of the same waveform 0.1105 %, and the
+THD reaches 1 % at 491 mVpp. Three readings of the THD at tt_27 are compared by `akitune compare`: the project's DFT over exactly one
+period gives 0.1119 % on the schematic, ngspice's `fourier` of the same waveform 0.1119 %, and the
 hand estimate 0.1061 %. The hand figure is the degenerated pair's third harmonic in moderate
 inversion (0.246 % for one cell at 100 mV peak) times 0.432, the part that the biquad keeps at a
 tenth of its cutoff, where Gm_in and Gm_fb see the same amplitude and their distortion cancels.
 The square law alone would give 0.053 %.
 
-The differential output noise from 1 kHz to 10 MHz, flicker noise included, is 188.2 uVrms at
-tt_27 and 152.2 (ff_m40) to 234.6 uVrms (ss_125) over the corners, against the stretch row's
+The differential output noise from 1 kHz to 10 MHz, flicker noise included, is 187.7 uVrms at
+tt_27 and 152.3 (ff_m40) to 236.1 uVrms (ss_125) over the corners, against the stretch row's
 150 uVrms. The density and the largest contributors at tt_27 are listed in the table below, from
-`design/gmc_lpf/noise.md` (one run of `benches/noise.sp` on the schematic, 190.4 uVrms).
+`design/gmc_lpf/noise.md` (one run of `benches/noise.sp` on the schematic, 189.4 uVrms).
 
 | frequency              | 1 kHz | 10 kHz | 100 kHz | 1 MHz | 3 MHz | 10 MHz |
 |------------------------|-------|--------|---------|-------|-------|--------|
-| density (nV/rtHz)      | 682   | 268    | 134     | 123   | 53    | 15     |
+| density (nV/rtHz)      | 682   | 268    | 134     | 123   | 52    | 14     |
 
 | contributor                    | share of the noise power |
 |--------------------------------|--------------------------|
@@ -122,30 +123,32 @@ tt_27 and 152.2 (ff_m40) to 234.6 uVrms (ss_125) over the corners, against the s
 ngspice gives the `res_xhigh_po` body, a voltage-dependent resistor in the kit's model, no thermal
 noise, so the degeneration resistors are missing from these figures. By the sizing report's hand
 equations they add about 55 uVrms, which puts the noise at tt_27 near 196 uVrms. The thermal
-estimate by hand is 142 uVrms (sizing report), beside which the bench reads 34 % higher with its
+estimate by hand is 142 uVrms (sizing report), beside which the bench reads 33 % higher with its
 flicker noise.
 
-A ripple on vdd at 100 kHz reaches the differential output at least 58.3 dB down over 30
+A ripple on vdd at 100 kHz reaches the differential output at least 61.2 dB down over 30
 mismatch samples at tt_27 (sample 23), against the stretch row's 40 dB. The outputs' common mode
-follows `vcm`, which is 8/13 of vdd, so the common-mode ripple that the ADC sees is 4.17 to 4.27 dB
+follows `vcm`, which is 8/13 of vdd, so the common-mode ripple that the ADC sees is 4.14 to 4.28 dB
 under the supply ripple.
 
-The dynamic range at 1 % THD is 59.2 dB at tt_27: an output of 172.6 mVrms against 188.2 uVrms
+The dynamic range at 1 % THD is 59.3 dB at tt_27: an output of 172.3 mVrms against 187.7 uVrms
 of noise (58.9 dB with the resistors' noise by hand). With P = 1.8 V x 85.5 uA = 154 uW, N = 2,
-fc = 1.0125 MHz and DR as a power ratio, the figure of merit P / (N fc DR) is 0.090 fJ (0.098 fJ
+fc = 1.0054 MHz and DR as a power ratio, the figure of merit P / (N fc DR) is 0.091 fJ (0.099 fJ
 with the resistors' noise by hand).
 
 ## 6. Power-up
 
-The benches after trim start from the operating point. Every net of the block but the trim
-units' inner plates starts from a nodeset, and the first operating point's solution becomes the
-start of every later trial of the search. ngspice's Newton iteration then converges without gmin
-stepping at every corner but ff_m40, where gmin stepping settles on the same state. At ss, -40 C, over 30 samples at 1.62 V and 30 samples with low passives, the
-operating point at the found code lies within 15.7 mV of `vcm` on either output and either side
-of node X, where before 3 of 60 samples settled with node X below ground.
+The benches after trim start from the operating point. Every net of the block starts from a
+nodeset, and the first operating point's solution becomes the start of every later trial of the
+search. The trim units' plates and the bits' inverter outputs start from the code instead: an on
+plate at the side that its gate joins it to, an off plate at ground. ngspice's Newton iteration
+then converges without gmin stepping at every corner and on every sample, and gmin stepping runs
+only where a held run changes the temperature. At ss, -40 C, over 30 samples at 1.62 V and 30
+samples with low passives, the operating point at the found code lies within 16.5 mV of `vcm` on
+either output and either side of node X.
 
 From a supply ramp of 10 us at every corner, and of 1 ms at tt_27 and ss_m40, both outputs and
-both sides of node X stand within 0.7 mV of `vcm` 10 us after the ramp, and within 15.8 mV over 30
+both sides of node X stand within 0.7 mV of `vcm` 10 us after the ramp, and within 16.8 mV over 30
 samples at ss_m40 (sample 16), against 150 mV. The bias core then carries 1.85 to 4.34 uA over the
 corners and 1.59 uA least over the samples, inside its window of 1.38 to 5.42 uA. Without the
 start-up device the core stays dead after the slow ramp and the outputs about 1.07 V from `vcm`,
@@ -154,32 +157,35 @@ which the planted fault `startup_removed_powerup` shows.
 ## 7. Trim
 
 The trim code rises with capacitance, so the cutoff falls as the code rises. One code step is
-3.8 % of the cutoff at tt_27 (trim report, section 3). The register should reset to code 8,
-which holds the untrimmed cutoff within -27.3 % (ss_m40) and +24.4 % (ff_27) on the extracted
-top. The worst residual that the plan predicts after the search is 2.3 % at the nine corners.
+4.1 % of the cutoff at tt_27 (trim report, section 3). The register should reset to code 7,
+which holds the untrimmed cutoff within -25.6 % (ss_m40) and +27.0 % (ff_27) on the extracted
+top. The codes span the nine corners and the mismatch of a part: the end codes cover 2.86 sigmas
+of the mismatch samples' cutoff at every ss and ff corner, the most that 4 bits cover with a
+worst residual of 2.8 %, and 3 sigmas would need more (trim report, section 3.1). The worst
+residual that the plan predicts after the search is 1.5 % at the nine corners.
 
 The code is found by a successive approximation over the four bits, followed by a check of the
 next code up, in at most five AC measurements. On the extracted top the codes found are 6 at tt,
-0 to 1 at ss and 15 at ff.
+1 at ss and 14 at ff, and over the mismatch samples 4 to 7 at tt, 0 to 2 at ss and 12 to 15 at ff.
 
-A part is trimmed once, at 27 C. With the code held, the cutoff stays within 0.9737 to 1.0082
-MHz at -40 C and 0.9837 to 1.0146 MHz at 125 C as the kit's models simulate. ngspice leaves out
+A part is trimmed once, at 27 C. With the code held, the cutoff stays within 0.9871 to 1.0010
+MHz at -40 C and 0.9974 to 1.0076 MHz at 125 C as the kit's models simulate. ngspice leaves out
 the temperature coefficient of `res_xhigh_po`, and with the coefficient of the model card the held
-cutoff falls to 0.828 MHz at -40 C and rises to 1.264 MHz at 125 C, because the constant-gm bias
+cutoff falls to 0.839 MHz at -40 C and rises to 1.266 MHz at 125 C, because the constant-gm bias
 makes Gm follow 1/R. A cutoff within 3 % over temperature therefore needs a new search at each
-temperature. With every `res_xhigh_po` at 0.80 of its value at ff_125 the cutoff is 1.215 MHz even
-at code 15, which the 4 bits cannot bring back, while Q (0.721), gain (-0.044 dB), THD (0.038 %),
-headroom (71.8 mV) and supply current (178.2 uA against 200 uA) stay within their limits.
+temperature. With every `res_xhigh_po` at 0.80 of its value at ff_125 the cutoff is 1.181 MHz even
+at code 15, which the 4 bits cannot bring back, while Q (0.720), gain (-0.044 dB), THD (0.039 %),
+headroom (71.8 mV) and supply current (178.5 uA against 200 uA) stay within their limits.
 
 Each MIM of a unit is switched by an nfet_01v8 and a pfet_01v8 of 1/0.15 um. The gate measures
 6.4 kOhm (ff_125) to 42.3 kOhm (ss_m40) with its channel at the output common mode, and lowers Q
-at code 15 by 0.14 % (ff_125) to 0.61 % (ss_m40) against ideal switches (trim report, section 5).
+at code 15 by 0.17 % (ss_125) to 0.65 % (ss_m40) against ideal switches (trim report, section 5).
 
 ## 8. Layout
 
-The block is 203.2 um by 202.0 um, 41,040 um2 against the 50,000 um2 of the area row and 2.6 %
+The block is 205.9 um by 202.4 um, 41,684 um2 against the 50,000 um2 of the area row and 4.2 %
 over the plan's aim of 40,000 um2, since each CMFB amplifier carries three tail units for its
-matching. Its floor plan is shown below (`floorplan.png`, drawn by `floorplan.py` from the top's
+matching and the trim units are sized for the mismatch at the end codes. Its floor plan is shown below (`floorplan.png`, drawn by `floorplan.py` from the top's
 GDS), and its cells are listed in the table that follows.
 
 ![Floor plan of gmc_lpf](floorplan.png)
@@ -190,10 +196,10 @@ GDS), and its cells are listed in the table that follows.
 | gmc_cmfb           | 2      | 4,938.4           | 9,877      |
 | gmc_bias           | 1      | 2,964.6           | 2,965      |
 | gmc_vcm            | 1      | 1,152.9           | 1,153      |
-| gmc_trim_array     | 1      | 8,619.9           | 8,620      |
-| gaps and edges     |        |                   | 4,414      |
+| gmc_trim_array     | 1      | 8,837.5           | 8,838      |
+| gaps and edges     |        |                   | 4,840      |
 
-The trim array holds 5,178 um2 of MIM, 60 % of its box. The wiring runs over the cells in metal3
+The trim array holds 5,247 um2 of MIM, 59 % of its box. The wiring runs over the cells in metal3
 and metal4 and never over the MIM. The design of the layout is described in
 `design/gmc_lpf/layout.md`.
 

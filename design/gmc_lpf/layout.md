@@ -30,17 +30,17 @@ The parts are listed in the table below.
 
 | part                | drawn as                                            | differential capacitance |
 |---------------------|-----------------------------------------------------|--------------------------|
-| C2 floating         | two MIM 3.75 x 3.75 um, opposite orientation        | 60.8 fF                  |
-| C1 floating         | two MIM 22.02 x 22.02 um, opposite orientation      | 1966.0 fF                |
-| grounded part       | one MIM 24.34 x 24.34 um on each of the four sides  | 599.8 fF per node        |
-| unit (C2's step)    | two MIM 4.03 x 4.03 um, opposite orientation        | 69.9 fF                  |
+| C2 floating         | two MIM 3 x 3 um, opposite orientation              | 39.7 fF                  |
+| C1 floating         | two MIM 21.74 x 21.74 um, opposite orientation      | 1916.7 fF                |
+| grounded part       | one MIM 24.02 x 24.02 um on each of the four sides  | 584.2 fF per node        |
+| unit (C2's step)    | two MIM 4.23 x 4.23 um, opposite orientation        | 76.7 fF                  |
 | switch, each MIM    | nfet_01v8 1/0.15 and pfet_01v8 1/0.15 in parallel   |                          |
 | bit inverter        | nfet_01v8 1/0.15 and pfet_01v8 1/0.15, one per bit  |                          |
 
 C1 carries 60 unit MIMs and C2 30, the same counts of sites as the first array, so the
 common-centroid placement of the first array (each bit spread from the middle to the edge in
 mirror pairs, C1's orientations on the two colours of a checkerboard) is kept. The MIM of a unit
-falls from 179 fF on each side to 35 fF, and the switched MIM from 16.1 pF to 3.1 pF.
+falls from 179 fF on each side to 38 fF, and the switched MIM from 16.1 pF to 3.5 pF.
 
 ### 2.2 Switch resistance
 
@@ -61,9 +61,9 @@ s C - s^2 R C^2, whose loss at the frequency w is G = w^2 R C^2. With one finger
 is the same for every bit (tau = R C_MIM), and the units that are on give G = w^2 tau C_on, G_X on
 node X and G_Y = G_X / 2 on node Y. Their s^3 terms add the damping G_Y / Gm + G_X / (2 Gm), and
 node X's s^2 term lowers Q by G_X / (2 Gm) more, so dQ/Q = -(G_X + G_Y) / Gm. The first form of the
-plan left out the second part (design review table, section 7). At code 15, with 1.10 pF of
-units on node Y, Gm = 17.8 uS and w = 2 pi 1 MHz, the shift is -2.3 % at ss_m40 (tau = 3.1 ns),
--0.42 % at tt_27 and -0.18 % at ff_125. The slow corners reach code 15 only near 0.57 MHz, where
+plan left out the second part (design review table, section 7). At code 15, with 1.15 pF of
+units on node Y, Gm = 17.8 uS and w = 2 pi 1 MHz, the shift is -2.5 % at ss_m40 (tau = 3.2 ns),
+-0.46 % at tt_27 and -0.20 % at ff_125. The slow corners reach code 15 only near 0.57 MHz, where
 it is a third of that. The planner prints the shift by hand at every corner, at the pole of code
 15, beside the simulated Q with the gates and with every gate a 1 mOhm short.
 
@@ -100,7 +100,7 @@ Above the arrays a band holds three guard rings, a p-tap ring with node X's NMOS
 bit inverters' NMOS, an n-tap ring with the PMOS fingers of both nodes, and a p-tap ring with node
 Y's NMOS fingers, and at its right end C2's floating pair, fed by metal4 lines from the node Y
 buses. No MIM lies over a device, tap, well, poly, li1 or metal1 (capm.10). The ports stand on
-metal3 at the upper edge. The array is 173.1 um by 49.8 um, 8,621 um2, of which 60 % is MIM
+metal3 at the upper edge. The array is 175.8 um by 50.3 um, 8,838 um2, of which 59 % is MIM
 (`signoff run signoff/gmc_lpf.toml`, area item and the GDS).
 
 ## 3. Top floor plan
@@ -115,9 +115,9 @@ quarter counterclockwise so that its long side stands upright, share the bottom 
 |--------|----------------------------------|------------|-------------|
 | upper  | Gm_in, Gm_fb, Gm_f, Gm_d         | 191.2      | 75.7        |
 | middle | CMFB of X, CMFB of Y, bias       | 200.9      | 72.5        |
-| bottom | trim array, Vcm reference        | 203.2      | 49.8        |
+| bottom | trim array, Vcm reference        | 205.9      | 50.3        |
 
-The block is 203.2 um by 202.0 um, 41,040 um2 (GDS box). Each CMFB amplifier carries three tail
+The block is 205.9 um by 202.4 um, 41,684 um2 (GDS box). Each CMFB amplifier carries three tail
 units per tail since the second attempt at its Monte Carlo error, which made it 78.0 um wide
 against 59.0 um before. With the reference still in the middle row that row would be 231 um wide,
 so the reference moved beside the trim array, whose row had 30 um to spare.
@@ -141,8 +141,14 @@ benches can probe them after extraction.
 `akitune plan --extracted build/extracted` runs the filter at codes 0 and 15 at every corner from
 the schematics and from the flat extraction of the whole top, takes the offset and unit scale of
 the block's wiring at each corner, and places the end codes for the block as drawn alone. The
-schematic then no longer widens the code range. The plan is drawn and planned again until a new
-extraction moves the wiring by less than 5 % and the unit scale by less than 0.01.
+schematic then no longer widens the code range. It also runs the 30 mismatch samples on the
+extraction at tt_27 and at the ss and ff corners, and the end codes cover as many sigmas of
+those samples as 4 bits allow. The schematic's samples would spread the cutoff about 1.8 times as
+far (sigma 4.5 % against 2.4 % at ss_m40, 30 samples of the planner's deck on each), because a device written with m= draws one mismatch
+for all its copies: the kit's model divides the mismatch by sqrt(l w mult), and m= leaves mult
+at 1. The plan is drawn and planned again until
+a new extraction moves the wiring by less than 5 % and the unit scale by less than 0.01, and its
+samples' sigma by less than three standard errors.
 
 ## 5. Checks of the layout
 
