@@ -48,6 +48,10 @@ sign-off. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything th
 `signoff/pending` with its reason. Every row of `gmc_lpf` now has its bench and `signoff run
 signoff/gmc_lpf.toml` ends in SIGNOFF PASS; the stretch rows it prints, the project's own checks
 and the crossings outside the specification's corners that are not met stand in `signoff/pending`.
+The binding cutoff row is met only as ngspice simulates, without the temperature coefficient of
+`res_xhigh_po`. With the model card's coefficient, which the silicon follows, it is missed, and
+`signoff/pending` lists those misses (datasheet, section 7). The symbol, LEF and Verilog-A model
+of the hand-over are not built yet.
 
 ## 3. Files
 

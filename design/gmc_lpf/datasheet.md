@@ -36,20 +36,24 @@ The conditions under which the figures of section 4 hold are listed in the table
 
 | quantity                  | min  | typ  | max  | unit |
 |---------------------------|------|------|------|------|
-| supply                    |      | 1.8  |      | V    |
+| supply                    | 1.8  | 1.8  | 1.8  | V    |
 | temperature               | -40  | 27   | 125  | C    |
 | input common mode         | 0.9  |      | 1.25 | V    |
 | load capacitance per side | 0.5  | 0.75 | 1.0  | pF   |
 
-The filter rows were run at 1.8 V only. The common-mode window and the reference were also run at
-1.62 V (sizing report), where `vcm` stays inside the window.
+The filter's rows hold at 1.8 V only, and no supply range is stated. At 1.62 V the common-mode
+window and the reference still hold (sizing report), but the trimmed cutoff at ss_m40 falls below
+0.97 MHz: 0.9492 MHz for sample 23, 1 of 30 samples, at code 0 (the crossing
+`akitune:crossing:ss_m40_1v62_cutoff` in `signoff/pending`).
 
 ## 4. Performance after trim
 
 The code search runs first at every corner, and the figures are taken at the code it finds, on
 the extracted top at the middle load (0.75 pF per side) with the inputs at `vcm`. They are
-listed in the table below for the nine corners of the kit (tt, ss and ff at -40, 27 and 125 C,
-the slow and fast transistors with the passive corners that move the cutoff the same way).
+figures as ngspice simulates the kit's models, which leave out the temperature coefficient of
+`res_xhigh_po`. They are listed in the table below for the nine corners of the kit (tt, ss and
+ff at -40, 27 and 125 C, the slow and fast transistors with the passive corners that move the
+cutoff the same way).
 
 | corner | cutoff (MHz) | Q     | gain at 10 kHz (dB) | THD (%) | supply (uA) |
 |--------|--------------|-------|---------------------|---------|-------------|
@@ -62,6 +66,16 @@ the slow and fast transistors with the passive corners that move the cutoff the 
 | ff_m40 | 0.9988       | 0.721 | -0.061              | 0.174   | 82.8        |
 | ff_27  | 1.0000       | 0.721 | -0.060              | 0.101   | 103.3       |
 | ff_125 | 0.9996       | 0.720 | -0.065              | 0.053   | 137.2       |
+
+The binding cutoff row is met only as ngspice simulates. With the model card's coefficient, which
+the silicon follows, it is missed (section 7). The coefficient moves these other figures by more
+than a tenth:
+
+- At ff_125, with every `res_xhigh_po` at 0.80, the supply current is 178.5 uA, THD 0.039 % and
+  the gain -0.044 dB.
+- At -40 C THD is about a quarter higher than in the table, 0.257 and 0.269 % at ss_m40 at the
+  two input ends with every `res_xhigh_po` at 1.188 (`signoff sim signoff/gmc_lpf.toml tran_card
+  --corner ss_m40 --at res_scale=1.188`), still far under 1 %.
 
 The ranges over the other cases are listed in the table below, beside their limits.
 
@@ -172,10 +186,13 @@ A part is trimmed once, at 27 C. With the code held, the cutoff stays within 0.9
 MHz at -40 C and 0.9974 to 1.0076 MHz at 125 C as the kit's models simulate. ngspice leaves out
 the temperature coefficient of `res_xhigh_po`, and with the coefficient of the model card the held
 cutoff falls to 0.839 MHz at -40 C and rises to 1.266 MHz at 125 C, because the constant-gm bias
-makes Gm follow 1/R. A cutoff within 3 % over temperature therefore needs a new search at each
-temperature. With every `res_xhigh_po` at 0.80 of its value at ff_125 the cutoff is 1.181 MHz even
-at code 15, which the 4 bits cannot bring back, while Q (0.720), gain (-0.044 dB), THD (0.039 %),
-headroom (71.8 mV) and supply current (178.5 uA against 200 uA) stay within their limits.
+makes Gm follow 1/R. The binding cutoff row is therefore missed on silicon as the card describes
+it. A new search at each temperature is needed, and even then the cutoff misses at ff_125 and
+ss_m40, where the array runs out. With every `res_xhigh_po` at 0.80 of its value at ff_125 the
+cutoff is 1.181 MHz at code 15, while Q (0.720), gain (-0.044 dB), THD (0.039 %), headroom
+(71.8 mV) and supply current (178.5 uA against 200 uA) stay within their limits. With every
+`res_xhigh_po` at 1.188 of its value at ss_m40 the search ends at code 0, where its trial reads
+0.887 MHz (the `tran_card` run of section 4).
 
 Each MIM of a unit is switched by an nfet_01v8 and a pfet_01v8 of 1/0.15 um. The gate measures
 6.4 kOhm (ff_125) to 42.3 kOhm (ss_m40) with its channel at the output common mode, and lowers Q
