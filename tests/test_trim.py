@@ -393,6 +393,17 @@ def test_span_worst_equals_a_dense_sweep(low, high):
     assert dense - 1e-12 <= worst <= dense + 2 * (high - low) / 4000 / low
 
 
+@pytest.mark.parametrize("order", [1, -1])
+def test_residual_takes_the_worse_span_in_either_order(order):
+    # a span on codes 4 to 6 against one across codes 0 and 1 below code 0
+    start, unit = 1.0e-12, 0.1e-12
+    narrow, wide = trim.Span(1.41e-6, 1.59e-6), trim.Span(0.9e-6, 1.1e-6)
+    worst = trim.residual([narrow, wide][::order], start, unit, TARGET, 16)
+    assert worst == pytest.approx(max(trim.residual([narrow], start, unit, TARGET, 16),
+                                      trim.residual([wide], start, unit, TARGET, 16)))
+    assert worst == pytest.approx(0.1, rel=1e-9)      # 0.9 uS at code 0: 0.9 MHz
+
+
 def test_a_span_peaks_where_two_codes_miss_alike():
     # by hand: codes 2 and 3 give 1.2 and 1.3 pF, so the error peaks at
     # A = 2 / (1/1.2 + 1/1.3) pF x 1 MHz = 1.248 uS, 4.0 % from either code

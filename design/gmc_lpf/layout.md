@@ -148,7 +148,11 @@ far (sigma 4.5 % against 2.4 % at ss_m40, 30 samples of the planner's deck on ea
 for all its copies: the kit's model divides the mismatch by sqrt(l w mult), and m= leaves mult
 at 1. The plan is drawn and planned again until
 a new extraction moves the wiring by less than 5 % and the unit scale by less than 0.01, and its
-samples' sigma by less than three standard errors.
+samples' sigma by less than three standard errors. The committed sigmas at tt_27, ss_m40 and
+ff_m40 (1.87, 2.36 and 2.16 %) come from the layout before the last redraw. On the layout as
+drawn the planner's samples give 1.74, 2.27 and 2.07 %, and the 30 untrimmed cutoffs at the reset
+code in the sign-off run give the same three figures, because both draw the same samples from the
+same extraction (`make check-plan` and `signoff run signoff/gmc_lpf.toml`).
 
 ## 5. Checks of the layout
 
