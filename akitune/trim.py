@@ -1220,7 +1220,7 @@ def plan(root, spec, sizes, build, jobs=None, wired=None, samples=None):
     # the gates' resistance, the Q it costs at the last code, and the
     # common-mode loops at both end codes
     middle_load = sum(spec.filter.load) / 4
-    sized_folder = build / "final" / "netlist"      # the sized array, as the final runs wrote it
+    sized_folder = build / f"placed_{PLACEMENTS}" / "netlist"      # the sized array, as its runs wrote it
     short_folder = _netlists(sizes, build / "switch" / "shorted")
     array = short_folder / "gmc_trim_array.spice"
     array.write_text(shorted_gates(array.read_text()))

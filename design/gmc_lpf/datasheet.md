@@ -196,7 +196,7 @@ cutoff is 1.181 MHz at code 15, while Q (0.720), gain (-0.044 dB), THD (0.039 %)
 
 Each MIM of a unit is switched by an nfet_01v8 and a pfet_01v8 of 1/0.15 um. The gate measures
 6.4 kOhm (ff_125) to 42.3 kOhm (ss_m40) with its channel at the output common mode, and lowers Q
-at code 15 by 0.17 % (ss_125) to 0.65 % (ss_m40) against ideal switches (trim report, section 5).
+at code 15 by 0.19 % (at 125 C) to 0.67 % (ss_m40) against ideal switches (trim report, section 5).
 
 ## 8. Layout
 

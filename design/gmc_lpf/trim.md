@@ -180,15 +180,15 @@ against a run with every gate a 1 mOhm short.
 
 | corner | on-resistance (kOhm) | Q shift by hand | Q shift simulated |
 |---|---|---|---|
-| tt_27 | 12.6 | -0.24 % | -0.25 % |
-| tt_m40 | 24.7 | -0.47 % | -0.44 % |
-| tt_125 | 8.3 | -0.16 % | -0.18 % |
-| ss_m40 | 42.3 | -0.62 % | -0.65 % |
-| ss_27 | 17.7 | -0.26 % | -0.28 % |
-| ss_125 | 10.7 | -0.16 % | -0.17 % |
-| ff_m40 | 15.3 | -0.38 % | -0.33 % |
-| ff_27 | 9.2 | -0.23 % | -0.23 % |
-| ff_125 | 6.4 | -0.16 % | -0.18 % |
+| tt_27 | 12.6 | -0.24 % | -0.27 % |
+| tt_m40 | 24.7 | -0.47 % | -0.46 % |
+| tt_125 | 8.3 | -0.16 % | -0.19 % |
+| ss_m40 | 42.3 | -0.62 % | -0.67 % |
+| ss_27 | 17.7 | -0.26 % | -0.30 % |
+| ss_125 | 10.7 | -0.16 % | -0.19 % |
+| ff_m40 | 15.3 | -0.38 % | -0.35 % |
+| ff_27 | 9.2 | -0.23 % | -0.24 % |
+| ff_125 | 6.4 | -0.16 % | -0.19 % |
 
 ## 6. Common-mode loops
 
@@ -198,12 +198,12 @@ on the schematic netlists (`benches/cmfb.sp`), is listed in the table below.
 
 | corner | node X, code 0 | node X, code 15 | node Y, code 0 | node Y, code 15 |
 |---|---|---|---|---|
-| tt_27 | 69.1 deg | 69.7 deg | 75.9 deg | 76.1 deg |
-| tt_m40 | 68.2 deg | 68.8 deg | 75.3 deg | 75.4 deg |
-| tt_125 | 70.2 deg | 70.9 deg | 76.7 deg | 76.9 deg |
-| ss_m40 | 70.4 deg | 70.8 deg | 76.4 deg | 76.5 deg |
-| ss_27 | 71.3 deg | 71.8 deg | 77.0 deg | 77.2 deg |
-| ss_125 | 72.4 deg | 72.9 deg | 77.8 deg | 78.0 deg |
-| ff_m40 | 65.7 deg | 66.4 deg | 74.0 deg | 74.2 deg |
-| ff_27 | 66.5 deg | 67.4 deg | 74.6 deg | 74.8 deg |
-| ff_125 | 67.7 deg | 68.6 deg | 75.4 deg | 75.6 deg |
+| tt_27 | 68.8 deg | 69.4 deg | 75.8 deg | 75.9 deg |
+| tt_m40 | 67.9 deg | 68.4 deg | 75.1 deg | 75.3 deg |
+| tt_125 | 69.9 deg | 70.6 deg | 76.6 deg | 76.7 deg |
+| ss_m40 | 70.1 deg | 70.5 deg | 76.3 deg | 76.4 deg |
+| ss_27 | 71.0 deg | 71.5 deg | 76.9 deg | 77.0 deg |
+| ss_125 | 72.1 deg | 72.6 deg | 77.7 deg | 77.8 deg |
+| ff_m40 | 65.3 deg | 66.0 deg | 73.9 deg | 74.0 deg |
+| ff_27 | 66.2 deg | 67.0 deg | 74.5 deg | 74.6 deg |
+| ff_125 | 67.4 deg | 68.3 deg | 75.3 deg | 75.5 deg |
