@@ -1149,8 +1149,7 @@ def plan(root, spec, sizes, build, jobs=None, wired=None, samples=None):
     drawn_samples = samples is not None
     if samples is None:
         samples, again = mismatch(root, spec, sizes, _netlists(sizes, build / "samples" / "netlist"),
-                                  {task[0].name: strength(values, unit)[0] for task, values in found if task[4] == "sim"},
-                                  build / "samples" / "runs", jobs)
+                                  corner_fits(found, base)[0], build / "samples" / "runs", jobs)
         count += again
 
     # The end codes for the specification's bits over the widest reach of the
@@ -1178,20 +1177,19 @@ def plan(root, spec, sizes, build, jobs=None, wired=None, samples=None):
         found, more = _runs(root, spec, sizes, build / f"placed_{placement}", jobs)
         count += more
     off = parasitic - p_y
-    c2_new, _, c1_new, grounded = drawn(sizes)
+    c2_new, unit_new, c1_new, grounded = drawn(sizes)
 
     # the codes and Q of the sized array
-    checked = found
-    _, unit_new, _, _ = drawn(sizes)
     predicted, quality, ends, fits, predicted_wired = {}, [], {}, [], {}
-    for task, values in checked:
+    for task, values in found:
         corner, load = task[0], task[1]
         quality.append((corner.name, load, values["first_q"], values["last_q"], values["first_cutoff_hz"],
                         values["last_cutoff_hz"]))
         ends.setdefault(corner.name, []).append(strength(values, unit_new))
-    for name, pairs in ends.items():
-        value = sum(pair[0] for pair in pairs) / len(pairs)
-        begin = sum(pair[1] for pair in pairs) / len(pairs)
+    final = {name: sum(pair[0] for pair in pairs) / len(pairs) for name, pairs in ends.items()}
+    begins = {name: sum(pair[1] for pair in pairs) / len(pairs) for name, pairs in ends.items()}
+    for name in ends:
+        value, begin = final[name], begins[name]
         predicted[name] = nearest_code(value, begin, unit_new, target, codes)
         fits.append((value, begin))
         if name in wired:
@@ -1203,19 +1201,17 @@ def plan(root, spec, sizes, build, jobs=None, wired=None, samples=None):
     reset, untrimmed = reset_code(fits, unit_new, target, codes)
 
     # the codes and cutoffs over each sampled corner's reach, by its fit and wired where the plan has the wiring
-    begins = {name: sum(pair[1] for pair in pairs) / len(pairs) for name, pairs in ends.items()}
     predicted_samples = {}
     for name, span in reach(samples, sigmas).items():
-        value = sum(pair[0] for pair in ends[name]) / len(ends[name])
         offset, scale = wired.get(name, (0.0, 1.0))
         begin, step_wired = begins[name] + offset, scale * unit_new
-        found = []
-        for point in span_points(span[0] * value, span[1] * value, begin, step_wired, target, codes):
+        landed = []
+        for point in span_points(span[0] * final[name], span[1] * final[name], begin, step_wired, target, codes):
             cutoffs = {code: point / (begin + code * step_wired) for code in range(codes)}
             least = min(abs(cutoff / target - 1) for cutoff in cutoffs.values())
             # at a crossing both neighbouring codes are best
-            found += [(code, cutoff) for code, cutoff in cutoffs.items() if abs(cutoff / target - 1) <= least + 1e-9]
-        predicted_samples[name] = found
+            landed += [(code, cutoff) for code, cutoff in cutoffs.items() if abs(cutoff / target - 1) <= least + 1e-9]
+        predicted_samples[name] = landed
 
     # the gates' resistance, the Q it costs at the last code, and the
     # common-mode loops at both end codes
@@ -1241,10 +1237,9 @@ def plan(root, spec, sizes, build, jobs=None, wired=None, samples=None):
     done = dict(spice.run_all(extra, tasks, jobs))
     switch, loops = {}, {}
     for corner in spec.corners:
-        value = sum(pair[0] for pair in ends[corner.name]) / len(ends[corner.name])
         r_on = done[(corner, "r_on")]
         sized, shorted = done[(corner, "sized")], done[(corner, "shorted")]
-        switch[corner.name] = (r_on, q_shift_hand(r_on, unit_new, value, sized["last_cutoff_hz"], codes),
+        switch[corner.name] = (r_on, q_shift_hand(r_on, unit_new, final[corner.name], sized["last_cutoff_hz"], codes),
                                sized["last_q"] / shorted["last_q"] - 1)
         for node in (0, 1):
             loops[(corner.name, node)] = (done[(corner, (node, 0))], done[(corner, (node, codes - 1))])
