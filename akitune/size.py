@@ -33,6 +33,11 @@ WIDTH_STEP       = 0.5            # um
 LOAD             = (6.0, 2.0, 4)  # W, L, copies of one load side
 CASCODE          = (8.0, 1.0, 4)
 CASCODE_DIODE    = (10.0, 8.0, 1)
+# The core mirror's mismatch moves the core current, and with it every
+# transconductor's Gm and the cutoff, all together. At the loads' 6/2 um it
+# set the most of the cutoff's mismatch; four times their area at their W/L
+# halves its share (design/gmc_lpf/mismatch.md).
+CORE_MIRROR      = (12.0, 4.0)    # W, L of each copy
 CASCODE_SINK     = 2              # units
 PULLUP           = (0.42, 10.0)   # two in series; a single 0.42/20 has a negative Pclm at ss
 CMFB_SENSE       = (2.0, 2.0, 4)
@@ -148,7 +153,7 @@ def bias(spec, cards):
         "ports":          ["vbn", "vbp", "vdd", "vss"],
         "core_diode":     _mos(NFET, *UNIT_N, CORE_UNITS),
         "core_source":    _mos(NFET, *UNIT_N, CORE_UNITS * CORE_RATIO),
-        "core_mirror":    _mos(PFET, LOAD[0], LOAD[1], LOAD[2] * CORE_UNITS // TAIL_UNITS),
+        "core_mirror":    _mos(PFET, *CORE_MIRROR, LOAD[2] * CORE_UNITS // TAIL_UNITS),
         "core_resistor":  resistor,
         "startup":        _mos(NFET, 1.0, 1.0, 1),
         "startup_pullup": _mos(PFET, *PULLUP, 1),

@@ -1068,20 +1068,47 @@ def mismatch_differences(committed, measured):
 PLACEMENTS = 2
 
 
+def load_fits(found, array):
+    """{(corner, load): (strength, fixed)} from runs of the array at each load end.
+
+    fixed is the code-0 total less the array's MIM parts and the load, on the
+    nominal unit's scale. At code 0 a lighter load lowers Q and with it the
+    -3 dB point, so each load end has a strength of its own.
+    """
+    c2_float, unit, _, grounded = array
+    fits = {}
+    for task, values in found:
+        if task[4] != "sim":
+            continue
+        value, begin = strength(values, unit)
+        fits[(task[0].name, task[1])] = (value, begin - c2_float - grounded / 2 - task[1])
+    return fits
+
+
+def load_wiring(fits, wired, parasitic, load_mid):
+    """{(corner, load): (offset, scale)} of each load end against the planned array.
+
+    The plan's code-0 total is the array's fixed MIM, the middle load and
+    the mean fixed part; a load end's total differs by its load, by its own
+    fixed part and by the wiring of its corner, whose unit scale it keeps.
+    """
+    found = {}
+    for (name, load), (_, fixed) in fits.items():
+        offset, scale = wired.get(name, (0.0, 1.0))
+        found[(name, load)] = (offset + fixed - parasitic + load - load_mid, scale)
+    return found
+
+
 def corner_fits(found, array):
     """Each corner's strength, and its code-0 total less the array's MIM parts and the load, from runs of the array.
 
     Both are on the nominal unit's scale, and each is the mean over the
     load ends.
     """
-    c2_float, unit, _, grounded = array
     strengths, fixed = {}, {}
-    for task, values in found:
-        if task[4] != "sim":
-            continue
-        value, begin = strength(values, unit)
-        strengths.setdefault(task[0].name, []).append(value)
-        fixed.setdefault(task[0].name, []).append(begin - c2_float - grounded / 2 - task[1])
+    for (name, _), (value, rest) in load_fits(found, array).items():
+        strengths.setdefault(name, []).append(value)
+        fixed.setdefault(name, []).append(rest)
     return ({name: sum(values) / len(values) for name, values in strengths.items()},
             {name: sum(values) / len(values) for name, values in fixed.items()})
 
@@ -1158,20 +1185,23 @@ def plan(root, spec, sizes, build, jobs=None, wired=None, samples=None):
     # the MIMs of different sizes and the parts that are no MIM follow the
     # corners apart, so each corner's code-0 total depends a little on the
     # array.
+    #
+    # Each corner counts at both ends of the ADC load, the samples' reach
+    # too: a load end's code-0 total differs from the middle one's by the
+    # load and by its own fixed part.
     for placement in range(1, PLACEMENTS + 1):
         array = drawn(sizes)
         corner_strength, fixed = corner_fits(found, array)
+        fits = load_fits(found, array)
         parasitic = sum(fixed.values()) / len(fixed)
-
-        def wiring_of(name):
-            offset, scale = wired.get(name, (0.0, 1.0))
-            return offset + fixed[name] - parasitic, scale
+        wiring_of = load_wiring(fits, wired, parasitic, load_mid)
 
         def reaches(count):
-            return [Span(low * corner_strength[name], high * corner_strength[name], *wiring_of(name))
-                    for name, (low, high) in reach(samples, count).items()]
+            return [Span(low * fits[key][0], high * fits[key][0], *wiring_of[key])
+                    for name, (low, high) in reach(samples, count).items()
+                    for key in fits if key[0] == name]
 
-        items = [(value, *wiring_of(name)) for name, value in corner_strength.items()]
+        items = [(value, *wiring_of[key]) for key, (value, _) in fits.items()]
         sigmas, (start, step, worst) = widest(items, reaches, target, codes)
         sizes["gmc_trim_array"], lowered = sized_array(base, start, step, parasitic, load_mid, widen, codes)
         found, more = _runs(root, spec, sizes, build / f"placed_{placement}", jobs)
@@ -1200,18 +1230,24 @@ def plan(root, spec, sizes, build, jobs=None, wired=None, samples=None):
                 for name, (value, begin) in zip(ends, fits)]
     reset, untrimmed = reset_code(fits, unit_new, target, codes)
 
-    # the codes and cutoffs over each sampled corner's reach, by its fit and wired where the plan has the wiring
+    # the codes and cutoffs over each sampled corner's reach at both load
+    # ends, by the fit at that load and wired where the plan has the wiring
+    at_loads = {(task[0].name, task[1]): strength(values, unit_new) for task, values in found}
     predicted_samples = {}
     for name, span in reach(samples, sigmas).items():
         offset, scale = wired.get(name, (0.0, 1.0))
-        begin, step_wired = begins[name] + offset, scale * unit_new
-        landed = []
-        for point in span_points(span[0] * final[name], span[1] * final[name], begin, step_wired, target, codes):
-            cutoffs = {code: point / (begin + code * step_wired) for code in range(codes)}
-            least = min(abs(cutoff / target - 1) for cutoff in cutoffs.values())
-            # at a crossing both neighbouring codes are best
-            landed += [(code, cutoff) for code, cutoff in cutoffs.items() if abs(cutoff / target - 1) <= least + 1e-9]
-        predicted_samples[name] = landed
+        step_wired = scale * unit_new
+        for (corner_name, load), (value, begin) in sorted(at_loads.items(), key=lambda item: item[0][1]):
+            if corner_name != name:
+                continue
+            landed = []
+            for point in span_points(span[0] * value, span[1] * value, begin + offset, step_wired, target, codes):
+                cutoffs = {code: point / (begin + offset + code * step_wired) for code in range(codes)}
+                least = min(abs(cutoff / target - 1) for cutoff in cutoffs.values())
+                # at a crossing both neighbouring codes are best
+                landed += [(code, cutoff) for code, cutoff in cutoffs.items()
+                           if abs(cutoff / target - 1) <= least + 1e-9]
+            predicted_samples[(name, load)] = landed
 
     # the gates' resistance, the Q it costs at the last code, and the
     # common-mode loops at both end codes
@@ -1324,7 +1360,8 @@ def render(spec, sizes, figures):
               "a continuous spread, so +-3 % after trim holds at 4 bits only as the kit's models simulate.", "",
               "## 3. Codes", "",
               f"The end codes are placed for {'the block as drawn, from the extraction of the whole top, at ' if figures['wiring'] else ''}the nine",
-              f"corners and the mismatch samples of section 3.1 together (worst residual {100 * figures['worst']:.2f} %). The code that",
+              "corners at both ends of the ADC load, each load end by a fit of its own, and the mismatch",
+              f"samples of section 3.1 together (worst residual {100 * figures['worst']:.2f} %). The code that",
               "the plan predicts at the middle load on the schematic, and the cutoff it gives by the fitted",
               "A and C0, are listed in the table below. The benches' search finds its own code, and",
               "`akitune compare` puts the two side by side.", "",
@@ -1356,15 +1393,17 @@ def render(spec, sizes, figures):
               "such a corner can hold the sample that sets an end of the array. The same seeds draw other",
               "samples whenever a netlist orders its devices anew, so the ends cover a number of sigmas of",
               "each corner's samples about the nominal rather than the samples themselves: the most that",
-              f"{spec.filter.bits} bits cover with a worst residual of {100 * RESIDUAL_AIM:g} %, up to {REACH_SIGMAS:g}. That is {figures['sigmas']:.2f} sigmas here.",
-              "The sigma of the samples' cutoff, and the codes and cutoffs that the plan predicts over that",
-              f"reach{' with the wiring' if figures['wiring'] else ''}, are listed in the table below.", "",
-              "| corner | sigma | codes | least cutoff (kHz) | greatest cutoff (kHz) |", "|---|---|---|---|---|"]
-    for name, found in figures["samples"].items():
+              f"{spec.filter.bits} bits cover with a worst residual of {100 * RESIDUAL_AIM:g} %, up to {REACH_SIGMAS:g}, at both ends of the ADC",
+              f"load. That is {figures['sigmas']:.2f} sigmas here. The sigma of the samples' cutoff at the middle load, and",
+              "the codes and cutoffs that the plan predicts over that reach at each load end by the fit at",
+              f"that load{' with the wiring' if figures['wiring'] else ''}, are listed in the table below.", "",
+              "| corner | load per side (pF) | sigma | codes | least cutoff (kHz) | greatest cutoff (kHz) |",
+              "|---|---|---|---|---|---|"]
+    for (name, load), found in figures["samples"].items():
         codes_found = [code for code, _ in found]
         cutoffs = [cutoff for _, cutoff in found]
-        lines.append(f"| {name} | {100 * figures['mismatch'][name]:.2f} % | {min(codes_found)} to {max(codes_found)} | "
-                     f"{min(cutoffs) / 1e3:.1f} | {max(cutoffs) / 1e3:.1f} |")
+        lines.append(f"| {name} | {1e12 * 2 * load:g} | {100 * figures['mismatch'][name]:.2f} % | "
+                     f"{min(codes_found)} to {max(codes_found)} | {min(cutoffs) / 1e3:.1f} | {max(cutoffs) / 1e3:.1f} |")
     lines.append("")
     step, residual = trim_quality(figures)
     lines += ["The trim step and the worst residual of this plan stand beside the previous plan's in the table",

@@ -498,10 +498,10 @@ The reviewer also found sound the switch table at 1.8 V, the MIM capacitances, t
 unit (1.6 to 1.7 fF), the floating plate node at 125 C and at power-up, the common-mode load
 against the code, and the coverage of the codes by arithmetic.
 
-8. Finding after sign-off
-=========================
+8. Findings after sign-off
+==========================
 
-The finding is listed in the table below.
+The findings are listed in the table below.
 
 .. list-table::
    :header-rows: 1
@@ -517,3 +517,8 @@ The finding is listed in the table below.
      - minor
      - The plan covers the drawn block's samples at the end corners.
      - Rows ``cutoff_corners_mc``, ``q_corners_mc`` and ``gain_corners_mc``.
+   * - S2
+     - ss_m40 with 0.5 pF per side, sample 23, ended at code 0 (0.9644 MHz).
+     - minor
+     - End codes placed at both load ends; the bias core's mirror drawn at four times its area.
+     - Row ``cutoff_ends_mc``.

@@ -497,7 +497,7 @@ def test_drawn_cells_placed_in_top_pass_and_fail(drawn_gds, tmp_path):
     code, lines = run_cli(path, TOP)
     assert code == 1
     assert lines[0] == HEADER
-    assert lines[1].startswith("n-tap ring (80, 48.14; 120.1, 71.96) um "
+    assert lines[1].startswith("n-tap ring (80, 48.13; 132.1, 73.95) um "
                                "does not hold ")
 
 

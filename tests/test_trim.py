@@ -504,6 +504,52 @@ def test_corner_fits_average_the_load_ends():
     assert fixed == {"ss_m40": pytest.approx(((1.30e-12 - 0.25e-12) + (1.56e-12 - 0.5e-12)) / 2 - 40e-15 - 0.6e-12)}
 
 
+def test_load_fits_keep_each_load_end():
+    # by hand: f = A / (C0 + n Cu) at codes 0 and 15, two loads at one corner
+    corner = SimpleNamespace(name="ss_m40")
+    cu, array = 70e-15, (40e-15, 70e-15, 1.9e-12, 1.2e-12)
+    runs = [((corner, load, None, 1.0, "sim"), {"first_cutoff_hz": a / c0, "last_cutoff_hz": a / (c0 + 15 * cu)})
+            for load, a, c0 in ((0.25e-12, 1.40e-6, 1.30e-12), (0.5e-12, 1.42e-6, 1.56e-12))]
+    runs.append(((corner, 0.375e-12, None, 0.8, "card"), {"first_cutoff_hz": 2e6, "last_cutoff_hz": 1e6}))
+    fits = trim.load_fits(runs, array)
+    assert set(fits) == {("ss_m40", 0.25e-12), ("ss_m40", 0.5e-12)}
+    assert fits[("ss_m40", 0.25e-12)] == (pytest.approx(1.40e-6), pytest.approx(1.30e-12 - 0.25e-12 - 40e-15 - 0.6e-12))
+    assert fits[("ss_m40", 0.5e-12)] == (pytest.approx(1.42e-6), pytest.approx(1.56e-12 - 0.5e-12 - 40e-15 - 0.6e-12))
+
+
+@pytest.mark.parametrize("values", [{"first_cutoff_hz": 1.1e6}, {"first_cutoff_hz": 0.9e6, "last_cutoff_hz": 1.0e6}])
+def test_load_fits_of_a_missing_or_rising_cutoff_fail(values):
+    runs = [((SimpleNamespace(name="ff_m40"), 0.25e-12, None, 1.0, "sim"), values)]
+    with pytest.raises((KeyError, trim.TrimError)):
+        trim.load_fits(runs, (40e-15, 70e-15, 1.9e-12, 1.2e-12))
+
+
+def test_load_wiring_by_hand():
+    # by hand: the light end of ss_m40 sits 0.125 pF under the middle load and
+    # its fixed part 10 fF over the mean; the wiring adds 130 fF at scale 1.015
+    fits = {("ss_m40", 0.25e-12): (1.40e-6, 0.28e-12), ("ss_m40", 0.5e-12): (1.42e-6, 0.26e-12),
+            ("tt_27", 0.25e-12): (1.89e-6, 0.27e-12)}
+    found = trim.load_wiring(fits, {"ss_m40": (130e-15, 1.015)}, 0.27e-12, 0.375e-12)
+    assert found[("ss_m40", 0.25e-12)] == (pytest.approx(130e-15 + 10e-15 - 125e-15, abs=1e-20), 1.015)
+    assert found[("ss_m40", 0.5e-12)] == (pytest.approx(130e-15 - 10e-15 + 125e-15, abs=1e-20), 1.015)
+    # a corner without wiring keeps the planned unit
+    assert found[("tt_27", 0.25e-12)] == (pytest.approx(-125e-15, abs=1e-20), 1.0)
+
+
+def test_placement_over_both_load_ends_covers_the_lighter_one():
+    # the lighter load's -3 dB point reads 1.1 % lower at code 0. Placed on
+    # the middle load alone, two sigmas of the samples leave it 3.8 % off at
+    # code 0, past the row's 3 %; placed on both load ends it holds
+    strengths, sigma = {"ss": 1.40e-6, "ff": 2.58e-6}, 0.02
+    middle = [trim.Span(value * (1 - 2 * sigma), value * (1 + 2 * sigma)) for value in strengths.values()]
+    light = trim.Span(strengths["ss"] * (1 - 2 * sigma) * 0.989, strengths["ss"] * (1 + 2 * sigma) * 0.989)
+    start, unit, _ = trim.place(middle, TARGET, 16)
+    assert trim.residual([light], start, unit, TARGET, 16) == pytest.approx(0.038, abs=0.001)
+    for order in (1, -1):
+        start, unit, worst = trim.place((middle + [light])[::order], TARGET, 16)
+        assert trim.residual([light], start, unit, TARGET, 16) <= worst < 0.03
+
+
 def test_sized_array_lowers_the_grounded_part_to_keep_both_totals():
     base = (50e-15, 70e-15, 1.9e-12, 1.2e-12)
     # by hand: 1.2 pF / 2 + 0.375 + 0.27 pF leave 20 fF for C2's floating part

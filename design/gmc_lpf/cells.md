@@ -36,8 +36,8 @@ The core is a beta multiplier with K = 4, whose devices are listed in the table 
 |-----------|-----------------|-------------------|----------|--------|-------------------|
 | xm1       | core diode      | nfet_01v8         | 3/2      | 2      | vbn vbn vss vss   |
 | xm2       | core source     | nfet_01v8         | 3/2      | 8      | pd vbn rs vss     |
-| xm3, xm4  | core mirror     | pfet_01v8         | 6/2      | 2 each | pd/vbn pd vdd vdd |
-| xr        | core resistor   | res_xhigh_po_1p41 | 1.41/7.0 | 2 in series | rs to vss  |
+| xm3, xm4  | core mirror     | pfet_01v8         | 12/4     | 2 each | pd/vbn pd vdd vdd |
+| xr        | core resistor   | res_xhigh_po_1p41 | 1.41/6.99 | 2 in series | rs to vss |
 | xm5       | start-up        | nfet_01v8         | 1/1      | 1      | pd su vss vss     |
 | xm6, xm10 | start-up pull-up| pfet_01v8         | 0.42/10  | 2 in series | su to vdd, gates vss |
 | xm7       | start-up sense  | nfet_01v8         | 3/2      | 2      | su vbn vss vss    |
@@ -50,6 +50,11 @@ cell's Gm follow 1/R, and the degeneration resistor of the same type follows R. 
 follows 1 / (R C), and the transistor corners cancel to first order. At the density of the units
 the core runs in moderate inversion, where the square law reads 36 % low, so `akitune size`
 refines the resistor in ngspice until the core carries 2.70 uA at tt_27.
+
+The mirror's two sides carry the same current, and a mismatch between them moves the core
+current, every transconductor's Gm and the cutoff together. The mirror is therefore drawn at the
+loads' W/L with four times their area, which halves that share of the cutoff's mismatch. The
+cutoff's mismatch by device group is listed in `design/gmc_lpf/mismatch.md`.
 
 The start-up acts in DC. The pull-up holds `su` high while the core carries no current, xm5 then
 pulls the PMOS mirror's gate down, and the zero-current state is not an operating point. Once the
@@ -112,18 +117,18 @@ high common-mode resistance, and the second pole lies at `vcmfb`, g_m of the rep
 capacitance of four load sides and the replica (about 1.3 pF). Without degeneration the
 unity-gain frequency lies a few times above the second pole for any current, because both scale
 together. Each pair is therefore degenerated between its split tails by 49 kOhm, sized by hand
-for 70 degrees at the least load, and 65.8 degrees was simulated at ff_m40 (node X, code 0, `signoff
+for 70 degrees at the least load, and 66.1 degrees was simulated at ff_m40 (node X, code 0, `signoff
 run signoff/gmc_lpf.toml` on the extracted cells).
 
-The common-mode load of a node is the grounded part of its fixed capacitors, 1.17 pF per side as
+The common-mode load of a node is the grounded part of its fixed capacitors, 1.20 pF per side as
 drawn, with the cells' own capacitance, and on node Y the ADC load. The switched units are
 differential and carry no common-mode current, so the load stays at every code. The cases of the
 `cmfb` bench are listed in the table below.
 
 | case    | node X (C1), per side       | node Y (C2), per side                  |
 |---------|-----------------------------|----------------------------------------|
-| code 0  | 1.17 pF                     | 1.17 pF + load (0.5 or 1 pF)           |
-| code 15 | 1.17 pF                     | 1.17 pF + load (0.5 or 1 pF)           |
+| code 0  | 1.20 pF                     | 1.20 pF + load (0.5 or 1 pF)           |
+| code 15 | 1.20 pF                     | 1.20 pF + load (0.5 or 1 pF)           |
 
 The loop is broken at the amplifier's sense gates, where 1 TH closes it at DC and the test signal
 enters through 1 F. The second cell of the node is wired as the damping cell through 1 TH, so the
@@ -153,7 +158,7 @@ With two units the worst of the signoff's 30 samples was 21.3 mV and a fresh dra
 against the 20 mV row. Each CMFB tail therefore carries three units of the bias core's device,
 1.5 times the current, which lets the degeneration fall from 119 to 49 kOhm at the same phase
 margin and raises the sense pair's transconductance. On the extraction the worst of the 30
-samples is 14.8 mV (sample 23) and of samples 31 to 300 it is 18.5 mV, with a sigma of 5.6 mV.
+samples is 14.9 mV (sample 23) and of samples 31 to 300 it is 18.4 mV, with a sigma of 5.6 mV.
 Four units would give about 3.9 mV of sigma but put the card's supply current at 200.1 uA,
 over its row. The tails of an odd count stand in one row as A C B D B D, a dummy, A C C D A B,
 which keeps each tail's centroid at the row's centre.
@@ -161,6 +166,6 @@ which keeps each tail's centroid at the row's centre.
 ## 5. Supply budget
 
 The block's current at tt_27 is four transconductors at 10.9 uA, two amplifiers at 15.8 uA, the
-bias at 8.6 uA and the reference at 3.0 uA (sizing report, section 2), 85.5 uA on the extracted
-block. At ff_125 it is 137.2 uA, and 178.5 uA with every `res_xhigh_po` scaled to 0.80, the model
+bias at 8.6 uA and the reference at 3.0 uA (sizing report, section 2), 85.4 uA on the extracted
+block. At ff_125 it is 136.9 uA, and 178.2 uA with every `res_xhigh_po` scaled to 0.80, the model
 card's value at 125 C (`op` and `op_card` benches of `signoff run signoff/gmc_lpf.toml`).

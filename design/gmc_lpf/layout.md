@@ -30,17 +30,17 @@ The parts are listed in the table below.
 
 | part                | drawn as                                            | differential capacitance |
 |---------------------|-----------------------------------------------------|--------------------------|
-| C2 floating         | two MIM 3 x 3 um, opposite orientation              | 39.7 fF                  |
-| C1 floating         | two MIM 21.74 x 21.74 um, opposite orientation      | 1916.7 fF                |
-| grounded part       | one MIM 24.02 x 24.02 um on each of the four sides  | 584.2 fF per node        |
-| unit (C2's step)    | two MIM 4.23 x 4.23 um, opposite orientation        | 76.7 fF                  |
+| C2 floating         | two MIM 3.09 x 3.09 um, opposite orientation        | 42.0 fF                  |
+| C1 floating         | two MIM 21.83 x 21.83 um, opposite orientation      | 1932.5 fF                |
+| grounded part       | one MIM 24.34 x 24.34 um on each of the four sides  | 599.8 fF per node        |
+| unit (C2's step)    | two MIM 4.13 x 4.13 um, opposite orientation        | 73.3 fF                  |
 | switch, each MIM    | nfet_01v8 1/0.15 and pfet_01v8 1/0.15 in parallel   |                          |
 | bit inverter        | nfet_01v8 1/0.15 and pfet_01v8 1/0.15, one per bit  |                          |
 
 C1 carries 60 unit MIMs and C2 30, the same counts of sites as the first array, so the
 common-centroid placement of the first array (each bit spread from the middle to the edge in
 mirror pairs, C1's orientations on the two colours of a checkerboard) is kept. The MIM of a unit
-falls from 179 fF on each side to 38 fF, and the switched MIM from 16.1 pF to 3.5 pF.
+falls from 179 fF on each side to 37 fF, and the switched MIM from 16.1 pF to 3.3 pF.
 
 ### 2.2 Switch resistance
 
@@ -100,7 +100,7 @@ Above the arrays a band holds three guard rings, a p-tap ring with node X's NMOS
 bit inverters' NMOS, an n-tap ring with the PMOS fingers of both nodes, and a p-tap ring with node
 Y's NMOS fingers, and at its right end C2's floating pair, fed by metal4 lines from the node Y
 buses. No MIM lies over a device, tap, well, poly, li1 or metal1 (capm.10). The ports stand on
-metal3 at the upper edge. The array is 175.8 um by 50.3 um, 8,838 um2, of which 59 % is MIM
+metal3 at the upper edge. The array is 174.7 um by 49.8 um, 8,702 um2, of which 60 % is MIM
 (`signoff run signoff/gmc_lpf.toml`, area item and the GDS).
 
 ## 3. Top floor plan
@@ -114,13 +114,15 @@ quarter counterclockwise so that its long side stands upright, share the bottom 
 | row    | cells, left to right             | width (um) | height (um) |
 |--------|----------------------------------|------------|-------------|
 | upper  | Gm_in, Gm_fb, Gm_f, Gm_d         | 191.2      | 75.7        |
-| middle | CMFB of X, CMFB of Y, bias       | 200.9      | 72.5        |
-| bottom | trim array, Vcm reference        | 205.9      | 50.3        |
+| middle | CMFB of X, CMFB of Y, bias       | 212.9      | 74.5        |
+| bottom | trim array, Vcm reference        | 204.9      | 49.8        |
 
-The block is 205.9 um by 202.4 um, 41,684 um2 (GDS box). Each CMFB amplifier carries three tail
+The block is 212.9 um by 203.9 um, 43,415 um2 (GDS box). Each CMFB amplifier carries three tail
 units per tail since the second attempt at its Monte Carlo error, which made it 78.0 um wide
-against 59.0 um before. With the reference still in the middle row that row would be 231 um wide,
-so the reference moved beside the trim array, whose row had 30 um to spare.
+against 59.0 um before. With the reference still in the middle row that row would be 243 um wide,
+so the reference stands beside the trim array. The middle row sets the block's width, because the
+bias core's PMOS mirror is drawn at four times the loads' area for its matching (cells' note,
+section 2), which made the bias cell 52.9 um wide against 40.9 um before.
 
 The wiring runs over the cells, vertical in metal3 and horizontal in metal4, never over the trim
 array. The cells hold only local interconnect, metal1 and metal2, and each lands the level above
@@ -143,14 +145,15 @@ the schematics and from the flat extraction of the whole top, takes the offset a
 the block's wiring at each corner, and places the end codes for the block as drawn alone. The
 schematic then no longer widens the code range. It also runs the 30 mismatch samples on the
 extraction at tt_27 and at the ss and ff corners, and the end codes cover as many sigmas of
-those samples as 4 bits allow. The schematic's samples would spread the cutoff about 1.8 times as
-far (sigma 4.5 % against 2.4 % at ss_m40, 30 samples of the planner's deck on each), because a device written with m= draws one mismatch
+those samples at both ends of the ADC load as 4 bits allow, up to 3. The schematic's samples
+would spread the cutoff about twice as far (sigma 3.72 % against 1.90 % at ss_m40, 30 samples of
+the planner's deck on each), because a device written with m= draws one mismatch
 for all its copies: the kit's model divides the mismatch by sqrt(l w mult), and m= leaves mult
 at 1. The plan is drawn and planned again until
 a new extraction moves the wiring by less than 5 % and the unit scale by less than 0.01, and its
 samples' sigma by less than three standard errors. The committed sigmas at tt_27, ss_m40 and
-ff_m40 (1.87, 2.36 and 2.16 %) come from the layout before the last redraw. On the layout as
-drawn the planner's samples give 1.74, 2.27 and 2.07 %, and the 30 untrimmed cutoffs at the reset
+ff_m40 (1.31, 1.67 and 1.54 %) come from the layout before the last redraw. On the layout as
+drawn the planner's samples give 1.55, 1.90 and 1.77 %, and the 30 untrimmed cutoffs at the reset
 code in the sign-off run give the same three figures, because both draw the same samples from the
 same extraction (`make check-plan` and `signoff run signoff/gmc_lpf.toml`).
 

@@ -10,15 +10,15 @@ schematics and from the extraction of the whole top.
 ## 1. Design
 
 Node Y carries C2 and node X carries C1. Both are a floating part between the sides, split in
-two halves of opposite plate orientation, a grounded part of 1.17 pF on every
+two halves of opposite plate orientation, a grounded part of 1.20 pF on every
 side, and a binary array of switched units. C2's bit k is 2^k units and C1's twice that, so the
 node totals keep their ratio at every code. A unit is two MIMs of opposite orientation, each
 between one side and a plate node that a transmission gate joins to the other side, so a unit
 carries no common-mode current and its bottom plates load both sides alike. A differential
-step of C2 is 76.6 fF, two MIMs of 38.3 fF.
+step of C2 is 73.2 fF, two MIMs of 36.6 fF.
 The node parasitics of the sizing report's cells are P_X = 101.9 fF and
-P_Y = 170.6 fF differential, and the runs put node Y's fixed parasitic, off switches
-included, at 274.2 fF.
+P_Y = 170.7 fF differential, and the runs put node Y's fixed parasitic, off switches
+included, at 271.3 fF.
 
 The floating parts follow from the code-0 total that the end codes ask and from
 C1_fixed = 2 (C2_fixed + L_mid + P_Y) - P_X, with the middle of the ADC load. The first runs
@@ -27,16 +27,16 @@ part is raised to bring that to 0.7071. The sizes are listed in the table below.
 
 | part | drawn as | differential capacitance |
 |---|---|---|
-| C2 floating | two MIM 3 x 3 um | 39.7 fF |
-| C1 floating | two MIM 21.74 x 21.74 um | 1916.7 fF |
-| grounded part | MIM 24.02 x 24.02 um on each side | 584.2 fF |
-| unit | two MIM 4.23 x 4.23 um of opposite orientation | 76.7 fF |
+| C2 floating | two MIM 3.09 x 3.09 um | 42.0 fF |
+| C1 floating | two MIM 21.83 x 21.83 um | 1932.5 fF |
+| grounded part | MIM 24.34 x 24.34 um on each side | 599.8 fF |
+| unit | two MIM 4.13 x 4.13 um of opposite orientation | 73.3 fF |
 | switch | nfet_01v8 and pfet_01v8 1/0.15 um for each MIM of a unit | |
 
 ## 2. Spread
 
 The filter's strength A (f = A / (C0 + n Cu), from the cutoffs at codes 0 and 15) spreads over
-the nine corners by S = 1.830 as the kit's models simulate, and by 2.625 with every
+the nine corners by S = 1.830 as the kit's models simulate, and by 2.623 with every
 `res_xhigh_po` scaled by the model card's temperature coefficient, which ngspice leaves out.
 
 The worst residual after the best code against the bit count is listed in the table below, at
@@ -44,13 +44,13 @@ the nine corners and for a continuous spread of the same width.
 
 | bits | corners, as simulated | continuous, as simulated | corners, card | continuous, card |
 |---|---|---|---|---|
-| 3 | 0.93 % | 4.58 % | 5.85 % | 7.99 % |
-| 4 | 0.92 % | 2.30 % | 2.24 % | 4.42 % |
-| 5 | 0.81 % | 1.16 % | 0.70 % | 2.27 % |
-| 6 | 0.28 % | 0.61 % | 0.37 % | 1.07 % |
+| 3 | 0.72 % | 4.59 % | 5.82 % | 7.98 % |
+| 4 | 0.72 % | 2.30 % | 2.26 % | 4.41 % |
+| 5 | 0.70 % | 1.16 % | 0.71 % | 2.27 % |
+| 6 | 0.33 % | 0.61 % | 0.38 % | 1.06 % |
 
 The block keeps the specification's 4 bits. As simulated they hold the cutoff within
-0.92 % at the nine corners and
+0.72 % at the nine corners and
 2.30 % over a continuous spread. With the card's
 resistance the spread needs 5 bits for +-3 % over
 a continuous spread, so +-3 % after trim holds at 4 bits only as the kit's models simulate.
@@ -58,22 +58,23 @@ a continuous spread, so +-3 % after trim holds at 4 bits only as the kit's model
 ## 3. Codes
 
 The end codes are placed for the block as drawn, from the extraction of the whole top, at the nine
-corners and the mismatch samples of section 3.1 together (worst residual 2.80 %). The code that
+corners at both ends of the ADC load, each load end by a fit of its own, and the mismatch
+samples of section 3.1 together (worst residual 2.66 %). The code that
 the plan predicts at the middle load on the schematic, and the cutoff it gives by the fitted
 A and C0, are listed in the table below. The benches' search finds its own code, and
 `akitune compare` puts the two side by side.
 
 | corner | 2 pi A (uS) | predicted code | predicted cutoff (kHz) |
 |---|---|---|---|
-| tt_27 | 11.87 | 8 | 1001.5 |
-| tt_m40 | 11.80 | 8 | 997.0 |
-| tt_125 | 11.90 | 8 | 1003.7 |
-| ss_m40 | 8.86 | 2 | 1021.8 |
-| ss_27 | 8.95 | 3 | 974.7 |
-| ss_125 | 9.00 | 3 | 978.8 |
-| ff_m40 | 16.18 | 15 | 1042.7 |
-| ff_27 | 16.21 | 15 | 1044.1 |
-| ff_125 | 16.20 | 15 | 1043.7 |
+| tt_27 | 11.87 | 8 | 1007.9 |
+| tt_m40 | 11.80 | 8 | 1003.8 |
+| tt_125 | 11.89 | 8 | 1009.6 |
+| ss_m40 | 8.85 | 2 | 1016.3 |
+| ss_27 | 8.94 | 2 | 1022.7 |
+| ss_125 | 8.98 | 3 | 975.0 |
+| ff_m40 | 16.19 | 15 | 1058.4 |
+| ff_27 | 16.20 | 15 | 1059.3 |
+| ff_125 | 16.19 | 15 | 1058.5 |
 
 2 pi A is the filter's Gm over sqrt(2), because C1 is twice C2.
 
@@ -84,20 +85,15 @@ the node. The code and cutoff that the plan predicts for the block as drawn foll
 
 | corner | offset at code 0 (fF) | scale of the unit | predicted code | predicted cutoff (kHz) |
 |---|---|---|---|---|
-| tt_27 | 145.7 | 1.019 | 6 | 1000.9 |
-| tt_m40 | 145.1 | 1.020 | 6 | 996.6 |
-| tt_125 | 146.1 | 1.019 | 6 | 1003.0 |
-| ss_m40 | 126.6 | 1.016 | 1 | 985.4 |
-| ss_27 | 127.6 | 1.015 | 1 | 991.4 |
-| ss_125 | 128.3 | 1.015 | 1 | 995.1 |
-| ff_m40 | 166.4 | 1.025 | 14 | 995.9 |
-| ff_27 | 167.0 | 1.024 | 14 | 997.1 |
-| ff_125 | 167.5 | 1.024 | 14 | 996.8 |
-
-The wiring would leave C2's floating part under its least size, two MIM of 3 um, so the
-grounded part is lowered by 30.8 fF per side on both nodes and C1's floating
-part takes up node X's share. The cells' own capacitance to ground then makes up the
-common-mode load that the CMFB amplifiers were sized for.
+| tt_27 | 147.3 | 1.018 | 6 | 1003.3 |
+| tt_m40 | 146.5 | 1.018 | 6 | 999.6 |
+| tt_125 | 147.9 | 1.017 | 6 | 1004.8 |
+| ss_m40 | 128.2 | 1.015 | 1 | 976.8 |
+| ss_27 | 129.1 | 1.015 | 1 | 982.5 |
+| ss_125 | 129.6 | 1.014 | 1 | 985.7 |
+| ff_m40 | 168.2 | 1.023 | 14 | 1009.2 |
+| ff_27 | 168.8 | 1.023 | 14 | 1010.0 |
+| ff_125 | 169.3 | 1.022 | 14 | 1009.2 |
 
 ### 3.1 Mismatch samples
 
@@ -106,19 +102,27 @@ corner whose strength lies within their reach of the weakest or the strongest co
 such a corner can hold the sample that sets an end of the array. The same seeds draw other
 samples whenever a netlist orders its devices anew, so the ends cover a number of sigmas of
 each corner's samples about the nominal rather than the samples themselves: the most that
-4 bits cover with a worst residual of 2.8 %, up to 3. That is 2.86 sigmas here.
-The sigma of the samples' cutoff, and the codes and cutoffs that the plan predicts over that
-reach with the wiring, are listed in the table below.
+4 bits cover with a worst residual of 2.8 %, up to 3, at both ends of the ADC
+load. That is 3.00 sigmas here. The sigma of the samples' cutoff at the middle load, and
+the codes and cutoffs that the plan predicts over that reach at each load end by the fit at
+that load with the wiring, are listed in the table below.
 
-| corner | sigma | codes | least cutoff (kHz) | greatest cutoff (kHz) |
-|---|---|---|---|---|
-| tt_27 | 1.87 % | 5 to 7 | 978.8 | 1021.2 |
-| ss_m40 | 2.36 % | 0 to 2 | 971.8 | 1028.0 |
-| ss_27 | 1.94 % | 0 to 2 | 972.1 | 1027.9 |
-| ss_125 | 1.64 % | 0 to 2 | 972.2 | 1027.8 |
-| ff_m40 | 2.16 % | 12 to 15 | 984.1 | 1026.2 |
-| ff_27 | 1.78 % | 12 to 15 | 984.1 | 1017.1 |
-| ff_125 | 1.51 % | 12 to 15 | 984.1 | 1015.9 |
+| corner | load per side (pF) | sigma | codes | least cutoff (kHz) | greatest cutoff (kHz) |
+|---|---|---|---|---|---|
+| tt_27 | 0.5 | 1.31 % | 5 to 7 | 979.9 | 1020.1 |
+| tt_27 | 1 | 1.31 % | 5 to 7 | 979.7 | 1020.3 |
+| ss_m40 | 0.5 | 1.67 % | 0 to 1 | 973.7 | 1026.3 |
+| ss_m40 | 1 | 1.67 % | 0 to 2 | 973.4 | 1026.6 |
+| ss_27 | 0.5 | 1.37 % | 0 to 1 | 973.9 | 1026.1 |
+| ss_27 | 1 | 1.37 % | 0 to 2 | 973.5 | 1026.5 |
+| ss_125 | 0.5 | 1.14 % | 0 to 1 | 973.9 | 1026.1 |
+| ss_125 | 1 | 1.14 % | 0 to 1 | 973.5 | 1026.5 |
+| ff_m40 | 0.5 | 1.54 % | 13 to 15 | 985.1 | 1025.4 |
+| ff_m40 | 1 | 1.54 % | 13 to 15 | 985.1 | 1025.7 |
+| ff_27 | 0.5 | 1.26 % | 13 to 15 | 985.1 | 1018.0 |
+| ff_27 | 1 | 1.26 % | 13 to 15 | 985.1 | 1018.3 |
+| ff_125 | 0.5 | 1.05 % | 13 to 15 | 985.1 | 1014.9 |
+| ff_125 | 1 | 1.05 % | 13 to 15 | 985.1 | 1014.9 |
 
 The trim step and the worst residual of this plan stand beside the previous plan's in the table
 below. The previous plan covered the cells both with and without their wiring, and its
@@ -128,19 +132,19 @@ figures come from its own report (residual) and from the review of its landing (
 | plan | trim step at tt_27 | worst residual at the nine corners |
 |---|---|---|
 | previous, grounded units (6945e82) | about 4.6 % | 1.97 % |
-| this one | 4.14 % | 1.46 % |
+| this one | 3.96 % | 2.32 % |
 
 The extracted capacitance of each side of the differential nets, to every other net, is
 listed in the table below.
 
 | pair | p side (fF) | n side (fF) | difference |
 |---|---|---|---|
-| xp, xn | 197.4 | 201.1 | -1.9 % |
-| outp, outn | 186.2 | 189.2 | -1.6 % |
+| xp, xn | 197.6 | 201.7 | -2.0 % |
+| outp, outn | 186.8 | 189.7 | -1.6 % |
 | inp, inn | 17.9 | 18.0 | -1.0 % |
 
 The trim register resets to code 7, the code that holds the untrimmed cutoff
-nearest 1 MHz over the nine corners by the fitted A and C0 (worst 26.7 %).
+nearest 1 MHz over the nine corners by the fitted A and C0 (worst 27.1 %).
 The ac bench measures the untrimmed cutoff at that code before its search.
 
 ## 4. Q at the end codes
@@ -150,24 +154,24 @@ table below.
 
 | corner | load per side (pF) | Q at code 0 | Q at code 15 | cutoff at code 0 (kHz) | cutoff at code 15 (kHz) |
 |---|---|---|---|---|---|
-| tt_27 | 0.5 | 0.670 | 0.684 | 1479.4 | 778.8 |
-| tt_27 | 1 | 0.739 | 0.720 | 1489.5 | 780.4 |
-| tt_m40 | 0.5 | 0.672 | 0.684 | 1474.1 | 775.1 |
-| tt_m40 | 1 | 0.742 | 0.720 | 1483.4 | 776.6 |
-| tt_125 | 0.5 | 0.668 | 0.683 | 1482.3 | 780.5 |
-| tt_125 | 1 | 0.737 | 0.720 | 1493.1 | 782.2 |
-| ss_m40 | 0.5 | 0.655 | 0.674 | 1143.5 | 592.1 |
-| ss_m40 | 1 | 0.719 | 0.706 | 1156.1 | 594.0 |
-| ss_27 | 0.5 | 0.653 | 0.676 | 1150.3 | 597.2 |
-| ss_27 | 1 | 0.717 | 0.708 | 1163.4 | 599.1 |
-| ss_125 | 0.5 | 0.650 | 0.675 | 1154.6 | 599.9 |
-| ss_125 | 1 | 0.714 | 0.707 | 1168.3 | 601.8 |
-| ff_m40 | 0.5 | 0.693 | 0.696 | 1953.1 | 1042.5 |
-| ff_m40 | 1 | 0.769 | 0.737 | 1952.9 | 1042.9 |
-| ff_27 | 0.5 | 0.691 | 0.695 | 1954.7 | 1043.9 |
-| ff_27 | 1 | 0.767 | 0.736 | 1955.5 | 1044.3 |
-| ff_125 | 0.5 | 0.688 | 0.694 | 1953.7 | 1043.5 |
-| ff_125 | 1 | 0.765 | 0.735 | 1955.5 | 1044.0 |
+| tt_27 | 0.5 | 0.671 | 0.684 | 1461.9 | 790.5 |
+| tt_27 | 1 | 0.740 | 0.721 | 1471.2 | 792.2 |
+| tt_m40 | 0.5 | 0.673 | 0.684 | 1457.1 | 787.1 |
+| tt_m40 | 1 | 0.742 | 0.721 | 1465.7 | 788.7 |
+| tt_125 | 0.5 | 0.669 | 0.684 | 1464.0 | 791.9 |
+| tt_125 | 1 | 0.737 | 0.720 | 1474.0 | 793.6 |
+| ss_m40 | 0.5 | 0.656 | 0.674 | 1130.4 | 601.5 |
+| ss_m40 | 1 | 0.719 | 0.707 | 1142.5 | 603.5 |
+| ss_27 | 0.5 | 0.654 | 0.676 | 1136.7 | 606.2 |
+| ss_27 | 1 | 0.717 | 0.708 | 1149.4 | 608.1 |
+| ss_125 | 0.5 | 0.652 | 0.675 | 1140.6 | 608.5 |
+| ss_125 | 1 | 0.715 | 0.708 | 1153.6 | 610.4 |
+| ff_m40 | 0.5 | 0.694 | 0.696 | 1930.1 | 1058.3 |
+| ff_m40 | 1 | 0.769 | 0.737 | 1929.6 | 1058.5 |
+| ff_27 | 0.5 | 0.691 | 0.695 | 1931.1 | 1059.2 |
+| ff_27 | 1 | 0.767 | 0.737 | 1931.5 | 1059.5 |
+| ff_125 | 0.5 | 0.689 | 0.694 | 1929.3 | 1058.3 |
+| ff_125 | 1 | 0.764 | 0.736 | 1930.6 | 1058.7 |
 
 ## 5. Switches
 
@@ -180,15 +184,15 @@ against a run with every gate a 1 mOhm short.
 
 | corner | on-resistance (kOhm) | Q shift by hand | Q shift simulated |
 |---|---|---|---|
-| tt_27 | 12.6 | -0.24 % | -0.27 % |
-| tt_m40 | 24.7 | -0.47 % | -0.46 % |
-| tt_125 | 8.3 | -0.16 % | -0.19 % |
-| ss_m40 | 42.3 | -0.62 % | -0.67 % |
-| ss_27 | 17.7 | -0.26 % | -0.30 % |
-| ss_125 | 10.7 | -0.16 % | -0.19 % |
-| ff_m40 | 15.3 | -0.38 % | -0.35 % |
-| ff_27 | 9.2 | -0.23 % | -0.24 % |
-| ff_125 | 6.4 | -0.16 % | -0.19 % |
+| tt_27 | 12.6 | -0.23 % | -0.21 % |
+| tt_m40 | 24.7 | -0.44 % | -0.41 % |
+| tt_125 | 8.3 | -0.15 % | -0.14 % |
+| ss_m40 | 42.3 | -0.59 % | -0.65 % |
+| ss_27 | 17.7 | -0.25 % | -0.30 % |
+| ss_125 | 10.7 | -0.15 % | -0.20 % |
+| ff_m40 | 15.3 | -0.36 % | -0.30 % |
+| ff_27 | 9.2 | -0.21 % | -0.18 % |
+| ff_125 | 6.4 | -0.15 % | -0.12 % |
 
 ## 6. Common-mode loops
 
@@ -198,12 +202,12 @@ on the schematic netlists (`benches/cmfb.sp`), is listed in the table below.
 
 | corner | node X, code 0 | node X, code 15 | node Y, code 0 | node Y, code 15 |
 |---|---|---|---|---|
-| tt_27 | 68.8 deg | 69.4 deg | 75.8 deg | 75.9 deg |
-| tt_m40 | 67.9 deg | 68.4 deg | 75.1 deg | 75.3 deg |
-| tt_125 | 69.9 deg | 70.6 deg | 76.6 deg | 76.7 deg |
-| ss_m40 | 70.1 deg | 70.5 deg | 76.3 deg | 76.4 deg |
-| ss_27 | 71.0 deg | 71.5 deg | 76.9 deg | 77.0 deg |
-| ss_125 | 72.1 deg | 72.6 deg | 77.7 deg | 77.8 deg |
-| ff_m40 | 65.3 deg | 66.0 deg | 73.9 deg | 74.0 deg |
-| ff_27 | 66.2 deg | 67.0 deg | 74.5 deg | 74.6 deg |
-| ff_125 | 67.4 deg | 68.3 deg | 75.3 deg | 75.5 deg |
+| tt_27 | 69.1 deg | 69.8 deg | 75.9 deg | 76.1 deg |
+| tt_m40 | 68.2 deg | 68.8 deg | 75.3 deg | 75.5 deg |
+| tt_125 | 70.2 deg | 70.9 deg | 76.7 deg | 76.9 deg |
+| ss_m40 | 70.4 deg | 70.9 deg | 76.5 deg | 76.6 deg |
+| ss_27 | 71.3 deg | 71.8 deg | 77.1 deg | 77.2 deg |
+| ss_125 | 72.4 deg | 72.9 deg | 77.8 deg | 78.0 deg |
+| ff_m40 | 65.7 deg | 66.4 deg | 74.0 deg | 74.2 deg |
+| ff_27 | 66.5 deg | 67.4 deg | 74.6 deg | 74.8 deg |
+| ff_125 | 67.7 deg | 68.6 deg | 75.4 deg | 75.6 deg |
