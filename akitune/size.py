@@ -34,9 +34,8 @@ LOAD             = (6.0, 2.0, 4)  # W, L, copies of one load side
 CASCODE          = (8.0, 1.0, 4)
 CASCODE_DIODE    = (10.0, 8.0, 1)
 # The core mirror's mismatch moves the core current, and with it every
-# transconductor's Gm and the cutoff, all together. At the loads' 6/2 um it
-# set the most of the cutoff's mismatch; four times their area at their W/L
-# halves its share (design/gmc_lpf/mismatch.md).
+# transconductor's Gm and the cutoff, all together, so the mirror has the
+# loads' W/L at four times their area (design/gmc_lpf/mismatch.md).
 CORE_MIRROR      = (12.0, 4.0)    # W, L of each copy
 CASCODE_SINK     = 2              # units
 PULLUP           = (0.42, 10.0)   # two in series; a single 0.42/20 has a negative Pclm at ss

@@ -79,22 +79,26 @@ than a tenth:
 
 The ranges over the other cases are listed in the table below, beside their limits.
 
-| quantity                | both load and input ends | 30 samples at tt_27  | 30 samples at the other corners | limit            |
-|-------------------------|--------------------------|----------------------|---------------------------------|------------------|
-| cutoff (-3 dB)          | 0.9764 to 1.0130 MHz     | 0.9798 to 1.0193 MHz | 0.9748 to 1.0252 MHz            | 0.97 to 1.03 MHz |
-| Q                       | 0.669 to 0.742           | 0.705 to 0.719       | 0.689 to 0.730                  | 0.6363 to 0.7777 |
-| passband gain at 10 kHz | -0.202 to +0.029 dB      | -0.215 to +0.170 dB  | -0.232 to +0.188 dB             | -0.5 to +0.5 dB  |
-| THD                     | 0.053 to 0.223 %         | 0.104 to 0.165 %     | not run                         | at most 1 %      |
-| headroom of the devices | 65.5 mV least            |                      |                                 | at least 50 mV   |
+| quantity                | both load and input ends | 30 samples at tt_27  | 30 samples at tt_m40, tt_125 and ff | 30 samples at ss and ff, both load ends | limit            |
+|-------------------------|--------------------------|----------------------|-------------------------------------|-----------------------------------------|------------------|
+| cutoff (-3 dB)          | 0.9764 to 1.0130 MHz     | 0.9798 to 1.0193 MHz | 0.9804 to 1.0201 MHz                | 0.9713 to 1.0258 MHz                    | 0.97 to 1.03 MHz |
+| Q                       | 0.669 to 0.742           | 0.705 to 0.719       | 0.705 to 0.730                      | 0.661 to 0.749                          | 0.6363 to 0.7777 |
+| passband gain at 10 kHz | -0.202 to +0.029 dB      | -0.215 to +0.170 dB  | -0.229 to +0.184 dB                 | -0.233 to +0.188 dB                     | -0.5 to +0.5 dB  |
+| THD                     | 0.053 to 0.223 %         | 0.104 to 0.165 %     | not run                             | not run                                 | at most 1 %      |
+| headroom of the devices | 65.5 mV least            |                      |                                     |                                         | at least 50 mV   |
 
 The load ends are 0.5 and 1 pF per side and the input ends 0.9 and 1.25 V, at every corner for
 cutoff, Q and gain and at tt_27, ss_m40 and ff_125 for THD. The headroom is the least VDS - VDSAT
 of every conducting device but the bias core's start-up and the trim bits' inverters, at both
 input ends (ss_m40 at 1.25 V). Each Monte Carlo sample is trimmed by its own search. The worst
-samples are sample 25 for the cutoff at tt_27 (0.9798 MHz), sample 18 at ss_m40 over the other
-corners (0.9748 MHz, at code 1), and sample 13 for THD (0.165 %). The same 30 samples at the six
-ss and ff corners at both ends of the ADC load give 0.9713 to 1.0258 MHz after the search, both
-ends at ss_m40 with 0.5 pF per side (samples 21 and 16, at code 0).
+samples are sample 25 for the cutoff at tt_27 (0.9798 MHz), samples 21 and 16 at ss_m40 with
+0.5 pF per side over the ss and ff corners (0.9713 and 1.0258 MHz, both at code 0), and sample 13
+for THD (0.165 %). The ss and ff corners run their samples at both ends of the ADC load, and the
+ff corners at the middle load as well. There the array runs out at code 15, where the cutoff
+peaks between the load ends: 981.0, 981.3 and 980.1 kHz at ff_m40 with 0.5, 0.75 and 1 pF per
+side. At the ss corners it runs out at code 0, where the lightest load holds the least cutoff:
+1028.2, 1032.6 and 1033.3 kHz at ss_m40. Both sets are one run each of the trim planner's deck at
+codes 0 and 15 (`akitune.trim.run_fixed`) on the extraction, without mismatch.
 
 The trim codes are planned for the block as drawn, with the wiring of the extraction. On the
 schematic netlists, without that wiring, the same search gives 0.9767 to 1.0603 MHz, and the ff

@@ -122,7 +122,7 @@ units per tail since the second attempt at its Monte Carlo error, which made it 
 against 59.0 um before. With the reference still in the middle row that row would be 243 um wide,
 so the reference stands beside the trim array. The middle row sets the block's width, because the
 bias core's PMOS mirror is drawn at four times the loads' area for its matching (cells' note,
-section 2), which made the bias cell 52.9 um wide against 40.9 um before.
+section 2), and the bias cell is 52.9 um wide.
 
 The wiring runs over the cells, vertical in metal3 and horizontal in metal4, never over the trim
 array. The cells hold only local interconnect, metal1 and metal2, and each lands the level above
