@@ -140,10 +140,12 @@ def measure_lines(prefix=""):
 def trial_lines(code):
     """One search run at the code in the vector 'code'; stores seen and freq by code.
 
+    at_code keeps the code that the circuit stands at after the trial's reset.
+
     freq is set to -1 before the measure, so a trial whose cutoff was not
     measured, or is not a positive number, keeps it and marks the search failed.
     """
-    return [*code_lines(code), SEARCH_SWEEP, *response_lines(),
+    return [*code_lines(code), f"let at_code = {code}", SEARCH_SWEEP, *response_lines(),
             "meas ac search_base find hdb at=10k",
             "let hrel = hdb - search_base",
             f"let freq[{code}] = -1",
@@ -160,7 +162,7 @@ def search_lines(target):
     and code + 1 unmeasured, so the search takes at most five runs.
     """
     lines = ["setplot const", f"let target = {target:g}", "let seen = vector(17)*0", "let freq = vector(17)*0",
-             "let code = 0", "let bit = 8", "let runs = 0", "let failed = 0",
+             "let code = 0", "let bit = 8", "let runs = 0", "let failed = 0", "let at_code = -1",
              "while bit >= 1", "  let trial = code + bit"]
     lines += [f"  {line}" for line in trial_lines("trial")]
     lines += ["  if freq[trial] > target", "    let code = trial", "  end", "  let bit = floor(bit/2)", "end",
@@ -180,7 +182,7 @@ def search_lines(target):
 
 RULE = "* " + "=" * 76
 
-STIMULUS = """.param b0=0 b1=0 b2=0 b3=0 cload={cload} vin_cm=0 held=0 code_in=-1
+STIMULUS = """.param {bits} cload={cload} vin_cm=0 held=0 code_in=-1
 .param ain=1 asup=0 amp={amp:g} fin={fin:g}
 
 * supply, trim code and ADC load
@@ -346,8 +348,12 @@ def nodeset_lines(sizes, per_line=3):
     return "\n".join(lines)
 
 
-def stimulus(load, sizes):
-    return STIMULUS.format(cload=f"{1e12 * load:g}p", nodesets=nodeset_lines(sizes), amp=TONE_VPP, fin=TONE_HZ)
+def stimulus(load, sizes, code=0):
+    """The stimulus with the trim bits at code, where the first operating point stands."""
+    _checked(code)
+    bits = " ".join(f"b{bit}={code >> bit & 1}" for bit in range(BITS))
+    return STIMULUS.format(bits=bits, cload=f"{1e12 * load:g}p", nodesets=nodeset_lines(sizes), amp=TONE_VPP,
+                           fin=TONE_HZ)
 
 
 def _checked(reset_code):
@@ -370,24 +376,28 @@ def choice_lines(target):
             "  let code = code_in_run",
             "  let runs = 0",
             "  let failed = 0",
+            "  let at_code = -1",
             "end"]
 
 
-def _head(title, about, spec, sizes):
-    """A generated deck's title, notes, includes and stimulus at the middle load."""
+def _head(title, about, spec, sizes, code=0):
+    """A generated deck's title, notes, includes and stimulus at the middle load, the bits at code."""
     return [title, RULE, *about, "",
             ".include ../netlist/gmc_lpf.spice",
             *(f".include ../netlist/{cell}.spice" for cell in DECK_CELLS[:-1]),
             "",
-            stimulus(sum(spec.filter.load) / 2, sizes)]
+            stimulus(sum(spec.filter.load) / 2, sizes, code)]
 
 
-def _deck(title, about, spec, sizes, start, trimmed):
+def _deck(title, about, spec, sizes, start, trimmed, code=0):
     """A bench deck: the stimulus, the start, the search and the figures at the found code.
 
-    No figure follows a failed search, so its rows read as not measured.
+    The first operating point stands at code. No figure follows a failed
+    search, so its rows read as not measured. A reset costs about half a
+    second of the flat block's run, so the circuit is set to the found code
+    only where the search's last trial left it at another.
     """
-    return "\n".join([*_head(title, about, spec, sizes),
+    return "\n".join([*_head(title, about, spec, sizes, code),
                       ".control",
                       *start,
                       "",
@@ -397,7 +407,9 @@ def _deck(title, about, spec, sizes, start, trimmed):
                       "if failed > 0.5",
                       "  echo code search failed: a trial's cutoff was not measured",
                       "else",
-                      *_indented(code_lines("code")),
+                      "  if abs(at_code - code) > 0.5",
+                      *_indented(code_lines("code"), 2),
+                      "  end",
                       "  let trim_code = code",
                       "  let search_runs = runs",
                       "  print trim_code",
@@ -438,10 +450,8 @@ def ac_deck(spec, sizes, reset_code):
     reset_code is the code that the trim register holds before a search.
     """
     _checked(reset_code)
-    start = ["* cutoff at the reset code",
+    start = ["* cutoff at the reset code, where the first operating point stands",
              *first_lines(sizes, ("held", "code_in")),
-             f"let code = {reset_code}",
-             *code_lines("code"),
              SEARCH_SWEEP, *response_lines(),
              "meas ac reset_base find hdb at=10k",
              "let hrel = hdb - reset_base",
@@ -470,7 +480,8 @@ def ac_deck(spec, sizes, reset_code):
              "* the trimmed figures. With held=1 the found code is then held at -40 and 125 C",
              "* in the same run. With code_in set (0 to 15) the search is skipped and that code",
              "* is measured. The trial measure search_hz belongs to the search alone."]
-    return _deck("* ac.sp   trim search, cutoff, Q and gain of the filter", about, spec, sizes, start, trimmed)
+    return _deck("* ac.sp   trim search, cutoff, Q and gain of the filter", about, spec, sizes, start, trimmed,
+                 reset_code)
 
 
 # The THD run starts from the operating point: the filter's envelope settles

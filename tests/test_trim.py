@@ -166,6 +166,24 @@ def test_a_trial_without_a_cutoff_fails_the_search(tmp_path):
     assert "trim_code" not in printed
 
 
+@pytest.mark.parametrize("code, bits", [(0, "b0=0 b1=0 b2=0 b3=0"), (7, "b0=1 b1=1 b2=1 b3=0"),
+                                         (8, "b0=0 b1=0 b2=0 b3=1"), (15, "b0=1 b1=1 b2=1 b3=1")])
+def test_stimulus_starts_at_its_code(code, bits):
+    sizes = netlist.load(SIZES)
+    assert f".param {bits} cload=" in trim.stimulus(0.75e-12, sizes, code)
+
+
+@pytest.mark.parametrize("code", [-1, 16, 7.0])
+def test_stimulus_at_no_code_fails(code):
+    with pytest.raises(trim.TrimError, match="reset code"):
+        trim.stimulus(0.75e-12, netlist.load(SIZES), code)
+
+
+def test_a_trial_records_the_code_it_leaves_the_circuit_at():
+    lines = trim.trial_lines("upper")
+    assert lines.index("let at_code = upper") == lines.index("reset") + 1
+
+
 def test_a_garbled_code_fails_the_reader(tmp_path):
     log = tmp_path / "deck.log"
     with pytest.raises(spice.SpiceError, match="trim_code"):
@@ -198,6 +216,9 @@ def test_filter_search_equals_the_sweep(tmp_path, corner):
     # the cutoff falls as the code rises
     assert all(sweep[code + 1] < sweep[code] for code in range(15))
     assert search["trim_code"] in nearest_codes([sweep[code] for code in range(16)])
+    # the figures after the search stand at the code found, whether or not the
+    # search's last trial left the circuit there
+    assert search["cutoff_hz"] == pytest.approx(sweep[int(search["trim_code"])], rel=1e-6)
     assert search["cutoff_hz"] == pytest.approx(sweep[search["trim_code"]], rel=1e-6)
     assert 4 <= search["search_runs"] <= 5
     # the untrimmed cutoff is read at the planner's reset code

@@ -111,7 +111,9 @@ draws other samples under the same seeds.
 `benches/ac.sp` measures the cutoff at the reset code, then searches the code by successive
 approximation in one ngspice control loop (at most five AC runs, so a Monte Carlo sample keeps its
 mismatch), and measures cutoff, Q and gain at the code found. With `held=1` the code found at 27 C
-is held at -40 and 125 C in the same run. `benches/op.sp` gives the supply current and the least
+is held at -40 and 125 C in the same run. A new code needs `alterparam` and `reset`, which reloads
+the flat block in about half a second, so `ac.sp` starts at the reset code and every bench sets the
+found code again only where the search's last trial left another. `benches/op.sp` gives the supply current and the least
 saturation margin at the reset code of every conducting device but the bias cell's start-up and
 the trim bits' inverters, which work in triode. The extraction of the block is flat, so the
 margin reader tells those devices by the nets they touch. `python3 -m akitune.card` runs these decks with every `res_xhigh_po` scaled by the
