@@ -979,6 +979,12 @@ def deviation(ratios):
     return math.sqrt(sum((ratio - 1) ** 2 for ratio in ratios) / len(ratios))
 
 
+def sample_sigma(samples, nominal):
+    """The samples' sigma about the nominal run, each sample with the mean of its cutoffs at codes 0 and 15."""
+    keys = ("first_cutoff_hz", "last_cutoff_hz")
+    return deviation([sum(sample[key] / nominal[key] for key in keys) / 2 for sample in samples])
+
+
 def mismatch(root, spec, sizes, netlists, strengths, build, jobs=None, flat=False, nominal=None):
     """{corner: sigma} of the samples' cutoff about the nominal run's.
 
@@ -1002,12 +1008,9 @@ def mismatch(root, spec, sizes, netlists, strengths, build, jobs=None, flat=Fals
 
         found = dict(spice.run_all(one, tasks, jobs))
         nominal.update({corner.name: found[(corner, None)] for corner in corners if (corner, None) in found})
-        table = {}
-        for corner in corners:
-            base = nominal[corner.name]
-            ratios = [sum(found[(corner, seed)][key] / base[key] for key in ("first_cutoff_hz", "last_cutoff_hz")) / 2
-                      for seed in range(1, MC_SAMPLES + 1)]
-            table[corner.name] = deviation(ratios)
+        table = {corner.name: sample_sigma([found[(corner, seed)] for seed in range(1, MC_SAMPLES + 1)],
+                                           nominal[corner.name])
+                 for corner in corners}
         return table, len(tasks)
 
     typical = next(corner for corner in spec.corners if corner.name == size.TYPICAL)

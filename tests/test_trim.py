@@ -479,6 +479,22 @@ def test_deviation_by_hand():
     assert trim.deviation([1.02] * 4) == pytest.approx(0.02)
 
 
+def test_sample_sigma_by_hand():
+    # by hand: samples 2 % high at code 0 and 2 % low at code 15 sit on the
+    # nominal; 4 % and 0 % make 2 %, and 0 % and -2 % make -1 %:
+    # sqrt((0 + 4 + 1) / 3) = 1.291 %
+    nominal = {"first_cutoff_hz": 1.5e6, "last_cutoff_hz": 0.8e6}
+    samples = [{"first_cutoff_hz": 1.5e6 * 1.02, "last_cutoff_hz": 0.8e6 * 0.98},
+               {"first_cutoff_hz": 1.5e6 * 1.04, "last_cutoff_hz": 0.8e6},
+               {"first_cutoff_hz": 1.5e6, "last_cutoff_hz": 0.8e6 * 0.98}]
+    assert trim.sample_sigma(samples, nominal) == pytest.approx(math.sqrt(5 / 3) / 100, rel=1e-9)
+
+
+def test_sample_sigma_of_a_missing_cutoff_fails():
+    with pytest.raises(KeyError):
+        trim.sample_sigma([{"first_cutoff_hz": 1e6}], {"first_cutoff_hz": 1e6, "last_cutoff_hz": 0.5e6})
+
+
 @pytest.mark.parametrize("ratios", [[], [1.01, 0.0], [1.0, -0.99]])
 def test_deviation_of_no_sample_or_a_garbled_ratio_fails(ratios):
     with pytest.raises(trim.TrimError, match="sample"):

@@ -96,14 +96,6 @@ def counts(text):
     return found
 
 
-def sigma(found, corner):
-    """The samples' sigma about the nominal run, each sample the mean of its cutoffs at codes 0 and 15."""
-    base = found[(corner, None)]
-    ratios = [sum(found[(corner, seed)][key] / base[key] for key in ("first_cutoff_hz", "last_cutoff_hz")) / 2
-              for seed in range(1, trim.MC_SAMPLES + 1)]
-    return trim.deviation(ratios)
-
-
 def run(text):
     spec = specification.load(ROOT / "specs" / "gmc_lpf.toml", ROOT)
     sizes = netlist.load(ROOT / "design" / "gmc_lpf" / "sizes.json")
@@ -126,7 +118,9 @@ def run(text):
     table = {}
     for view in views:
         runs = {(name, seed): values for (kind, name, seed), values in found.items() if kind == view}
-        table[view] = {name: sigma(runs, name) for name in CORNERS}
+        table[view] = {name: trim.sample_sigma([runs[(name, seed)] for seed in range(1, trim.MC_SAMPLES + 1)],
+                                               runs[(name, None)])
+                       for name in CORNERS}
     return table, len(tasks)
 
 
